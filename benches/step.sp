@@ -1,0 +1,30 @@
+* acaboost load steps from PFM, 0.5 to 25 mA in 100 ns
+.include ../cells/acaboost.spice
+.include ../cells/acaboost_analog.spice
+.include ../cells/controller_cosim.spice
+
+.param enable_time=200n
+.include converter_sources.inc
+
+* output capacitor and a load stepped from PFM; the second step follows 30 us of 5 mA
+* so that comp starts from its lower clamp
+cout vout cout_node 1u
+rcout cout_node 0 5m
+vmeasure_load vout load_node 0
+iload load_node 0 pwl(0 0.5m 15u 0.5m 15.1u 25m 35u 25m 35.1u 5m 65u 5m 65.1u 0.5m 70u 0.5m 70.1u 25m)
+
+xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
+
+.ic v(vout)=3.0
+.save v(vout) i(vmeasure_load)
+.tran 10n 90u 5u
+
+.control
+run
+let i_load = i(vmeasure_load)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata step.dat vout i_load
+.endc
+.end

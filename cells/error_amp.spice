@@ -1,0 +1,123 @@
+* Error amplifier, recycling folded cascode with clamps and preset
+.subckt error_amp fb vref comp cap preset ibias vin vddl vss
+* vddl is not used, the preset input is shifted to VIN inside
+
+* bias from the 1 uA input
+xbias_diode ibias ibias vss vss sg13_hv_nmos w=1u l=4u
+xbias_p pbias ibias vss vss sg13_hv_nmos w=1u l=4u
+xpbias pbias pbias vin vin sg13_hv_pmos w=2u l=4u
+* cascode gates, narrow devices for about 0.2 V of drain headroom
+xncas_source ncas pbias vin vin sg13_hv_pmos w=1u l=4u
+xncas ncas ncas vss vss sg13_hv_nmos w=0.45u l=4u
+xpcas_sink pcas ibias vss vss sg13_hv_nmos w=0.5u l=4u
+* a narrow PMOS diode needs more than VIN at -40 C, so the drop comes from a triode device above a matched diode
+xpcas pcas pcas pcas_top vin sg13_hv_pmos w=2u l=2u
+xpcas_drop pcas_top pcas vin vin sg13_hv_pmos w=0.5u l=4u
+
+* input pair split in main and recycling halves, 4 uA tail
+xtail tail ibias vss vss sg13_hv_nmos w=4u l=4u
+xinput_fb fold_plus fb tail vss sg13_hv_nmos w=6u l=1u
+xinput_fb_recycle recycle_plus fb tail vss sg13_hv_nmos w=6u l=1u
+xinput_ref fold_minus vref tail vss sg13_hv_nmos w=6u l=1u
+xinput_ref_recycle recycle_minus vref tail vss sg13_hv_nmos w=6u l=1u
+
+* recycling mirrors, ratio 3 into the opposite fold
+* Output current reaches 1.5 times the tail either way, while the idle supply stays at twice the tail.
+xrecycle_plus recycle_plus recycle_plus vin vin sg13_hv_pmos w=2u l=2u
+xrecycle_minus recycle_minus recycle_minus vin vin sg13_hv_pmos w=2u l=2u
+xsource_minus fold_minus recycle_plus vin vin sg13_hv_pmos w=6u l=2u
+xsource_plus fold_plus recycle_minus vin vin sg13_hv_pmos w=6u l=2u
+* preset shuts the fold sources, so the amplifier leaves comp to the preset driver
+xmute_plus recycle_plus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
+xmute_minus recycle_minus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
+
+* slew boost, 3 uA more either way once the input is more than about 25 mV off
+* A recycling half below 70% of its idle current adds 1 uA to the opposite recycling diode, which its mirror triples.
+xstarve_plus_copy starve_plus recycle_plus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_plus_limit starve_plus ibias vss vss sg13_hv_nmos w=0.35u l=4u
+xstarve_minus_copy starve_minus recycle_minus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_minus_limit starve_minus ibias vss vss sg13_hv_nmos w=0.35u l=4u
+* inverters supplied from preset_bar, so the boost stays off while the fold sources are muted
+xboost_plus_p boost_plus starve_plus preset_bar vin sg13_hv_pmos w=0.3u l=0.4u
+xboost_plus_n boost_plus starve_plus vss vss sg13_hv_nmos w=0.3u l=0.45u
+xboost_minus_p boost_minus starve_minus preset_bar vin sg13_hv_pmos w=0.3u l=0.4u
+xboost_minus_n boost_minus starve_minus vss vss sg13_hv_nmos w=0.3u l=0.45u
+xboost_source_switch recycle_minus boost_plus boost_source vss sg13_hv_nmos w=1u l=0.45u
+xboost_source boost_source ibias vss vss sg13_hv_nmos w=1u l=4u
+xboost_sink_switch recycle_plus boost_minus boost_sink vss sg13_hv_nmos w=1u l=0.45u
+xboost_sink boost_sink ibias vss vss sg13_hv_nmos w=1u l=4u
+
+* cascodes and output mirror, 2 uA idle
+xcascode_minus mirror pcas fold_minus vin sg13_hv_pmos w=8u l=2u
+xcascode_plus comp pcas fold_plus vin sg13_hv_pmos w=8u l=2u
+xncascode_minus mirror ncas mirror_low vss sg13_hv_nmos w=4u l=1u
+xncascode_plus comp ncas comp_low vss sg13_hv_nmos w=4u l=1u
+xmirror_minus mirror_low mirror vss vss sg13_hv_nmos w=4u l=2u
+xmirror_plus comp_low mirror vss vss sg13_hv_nmos w=4u l=2u
+
+* reference levels from the bias current through rppd, 0.35 V, 0.45 V and 0.65 V
+* The upper clamp replica returns its 0.5 uA through the string, so the string source is 0.5 uA.
+xlevel_source level_high pbias vin vin sg13_hv_pmos w=1u l=4u
+xlevel_top level_high level_preset vss rppd w=0.5u l=98u b=3
+xlevel_mid level_preset level_low vss rppd w=0.5u l=98.5u b=1
+xlevel_bottom level_low vss vss rppd w=0.5u l=110.5u b=5
+
+* lower clamp, PMOS pair against level_low
+* Bulks go to the tail for headroom at VIN 1.62 V and -40 C.
+xlow_tail low_tail pbias vin vin sg13_hv_pmos w=1u l=4u
+xlow_comp low_detect comp low_tail low_tail sg13_hv_pmos w=2u l=1u
+xlow_level low_load level_low low_tail low_tail sg13_hv_pmos w=2u l=1u
+xlow_load low_load low_load vss vss sg13_hv_nmos w=1u l=2u
+xlow_mirror low_detect low_load vss vss sg13_hv_nmos w=1u l=2u
+* low_detect rests at VSS above the clamp, so the pull-up leaks nothing into comp
+xlow_switch low_gate low_detect low_limit vss sg13_hv_nmos w=1u l=1u
+xlow_limit low_limit ibias vss vss sg13_hv_nmos w=1u l=4u
+xlow_diode low_gate low_gate vin vin sg13_hv_pmos w=1u l=1u
+* up to 20 uA against the 6 uA that the amplifier sinks
+xlow_pull comp low_gate vin vin sg13_hv_pmos w=20u l=1u
+
+* upper clamp, common gate against a replica at level_high
+* The sense device passes its whole source current into comp below the clamp, and a matched sink takes it out again.
+xhigh_replica_source high_gate pbias vin vin sg13_hv_pmos w=1u l=4u
+xhigh_replica high_gate high_gate level_high vss sg13_hv_nmos w=1u l=1u
+xhigh_sense_source high_detect pbias vin vin sg13_hv_pmos w=1u l=4u
+xhigh_sense high_detect high_gate comp vss sg13_hv_nmos w=1u l=1u
+* cascoded, because a plain sink at comp costs 30 dB of gain
+xhigh_cancel_cascode comp ncas cancel_low vss sg13_hv_nmos w=2u l=2u
+xhigh_cancel cancel_low ibias vss vss sg13_hv_nmos w=0.545u l=4u
+* overflow into the pull-down mirror once high_detect passes level_preset plus a PMOS threshold
+xhigh_overflow high_mirror level_preset high_detect high_detect sg13_hv_pmos w=1u l=1u
+xhigh_diode high_mirror high_mirror vss vss sg13_hv_nmos w=1u l=2u
+* about 0.1 uA bleed, so the overflow's leakage at 85 C never reaches the pull-down
+xhigh_bleed high_mirror ibias vss vss sg13_hv_nmos w=0.5u l=20u
+xhigh_pull comp high_mirror vss vss sg13_hv_nmos w=16u l=2u
+
+* preset to VIN level
+* long weak pull-up, because a 1.2 V preset leaves this PMOS only just off at VIN 1.98 V
+xshift_p preset_bar preset vin vin sg13_hv_pmos w=0.3u l=10u
+xshift_n preset_bar preset vss vss sg13_hv_nmos w=1u l=0.45u
+xrestore_p preset_vin preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
+xrestore_n preset_vin preset_bar vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* preset bias, switched in its own branch so that no series device costs the tail headroom
+xpreset_sink preset_sink ibias vss vss sg13_hv_nmos w=1u l=4u
+xpreset_enable preset_pbias preset_vin preset_sink vss sg13_hv_nmos w=1u l=0.45u
+xpreset_pbias preset_pbias preset_pbias vin vin sg13_hv_pmos w=1u l=2u
+xpreset_off preset_pbias preset_vin vin vin sg13_hv_pmos w=0.6u l=0.4u
+
+* preset detector, PMOS pair at 0.45 V with a 2 uA tail
+xpreset_tail preset_tail preset_pbias vin vin sg13_hv_pmos w=2u l=2u
+xpreset_comp raise comp preset_tail preset_tail sg13_hv_pmos w=8u l=1u
+xpreset_level lower level_preset preset_tail preset_tail sg13_hv_pmos w=8u l=1u
+* Each half is compared with 1.1 uA, so both drives rest off within a few mV of 0.45 V.
+xraise_sink raise ibias vss vss sg13_hv_nmos w=1.1u l=4u
+xlower_sink lower ibias vss vss sg13_hv_nmos w=1.1u l=4u
+
+* class AB drive, each side off at rest and strong once its detector trips
+xpull comp lower vss vss sg13_hv_nmos w=4u l=0.45u
+xraise_drive raise_mirror raise vss vss sg13_hv_nmos w=2u l=0.45u
+xraise_diode raise_mirror raise_mirror vin vin sg13_hv_pmos w=2u l=0.4u
+xpush comp raise_mirror vin vin sg13_hv_pmos w=10u l=0.4u
+* shorts the 80 kohm so the integrating capacitor follows comp
+xbypass comp preset_vin cap vss sg13_hv_nmos w=20u l=0.45u
+.ends error_amp

@@ -1,0 +1,146 @@
+Design notes
+============
+
+Each design failure met on the way, with its cause and fix. Figures are from schematic runs of
+the block's own bench unless a note says otherwise.
+
+Power stage and drivers
+-----------------------
+
+Dead time too long at ff_hot
+   dead_off was 3.2 ns because the MN replica load in gate_driver_p (0.3/4 um) charged its sense
+   node slowly. A 0.5/1.5 um load overshot to 0.97 ns, so the load is 0.3/3 um.
+
+LX spike from a fast MN turn-off
+   MN switched off in 1.1 ns, LX slewed 4 V in 0.3 ns and peaked at 4.58 V. The last pull-down
+   of gate_driver_n went from 150 to 70 um, so gate_n falls in 2.1 ns and LX peaks at 4.14 V.
+
+Dead time too short after slowing MN
+   The slower gate_n fall cut dead_off at ss_cold to 0.81 ns. Weakening the gate_driver_p
+   replica load to 0.3/3 um brought it back to 1.31 ns.
+
+Driver bench operating point at ss_cold
+   The bench stopped with "timestep too small" at node vin. A ``.nodeset`` on the supplies and
+   both gates fixed it.
+
+Parameters unreadable in measurements
+   ``.control`` cannot see ``.param`` values, so every threshold measure failed. The driver
+   bench reads the supply levels back as vectors.
+
+VIN-first bench figure
+   Ramping VIN by 1.8 V in 10 us charges the 1 uF output through MP's body diode with 90 to
+   175 mA, so the inductor current cannot show whether MN stays off. The bench judges MN's own
+   current (inductor current less the output current) instead.
+
+Current sense and PWM comparator
+--------------------------------
+
+Equaliser pair in triode
+   A PMOS pair with an NMOS mirror load had its source at 0.96 V while the load diode needed
+   0.88 V, because the inputs sit near 0 V. The equaliser became a folded cascode, whose output
+   reaches 1 V at VIN 1.62 V.
+
+Folding sinks at half the tail current
+   The cascode branches carried no current and the output could hardly slew. The sinks now take
+   24 uA each against a 32 uA tail.
+
+Slew-limited turn-on
+   The cascode gate rose from 0.47 V to 0.97 V too slowly, for 34% error at 30 ns. More fold
+   current and a smaller compensation capacitor gave 2 to 4% at tt.
+
+Equaliser offset from its sinks
+   The sinks' gm exceeded the pair's, for 2.5 mV sigma of offset and 27% worst error with
+   mismatch. Sinks of 288 um2 at high overdrive from their own long diode brought the static
+   ratio sigma to 1.1%.
+
+Slow PWM comparator
+   A high-gain mirror-load first stage swung 0.15 to 0.95 V on about 3 uA after sitting 50 mV
+   on the other side, for 16 ns of delay. Diode loads and a push-pull current output give
+   3.7 ns.
+
+PWM comparator bench caught the wrong edge
+   comp and vsense moved together through different RC, so the overdrive crossed zero during
+   the change. comp now moves at 250 ns and vsense at 300 ns.
+
+Error amplifier, divider and bias
+---------------------------------
+
+Bias loop ringing
+   The bias loop rang at 1.8 MHz and took 3.5 us to settle, because its unity-gain frequency sat
+   above the pole of the 1.2 Mohm resistor node. 1.8 pF on the driver gate with a 31 kohm rppd
+   zero, and start-up charging that gate directly, settle it in 1.3 us at tt.
+
+Bias start-up slew-limited
+   The start-up device stopped as soon as the master drew a little current, and the gate then
+   crept up on a 0.5 uA tail. It now charges the driver gate.
+
+Error amplifier gain of 23 dB
+   The mirror-loaded upper clamp pair leaked an exponential tail of current from comp 150 mV
+   below the clamp. A current-source load on the pair restored 63 dB.
+
+Upper clamp without headroom at ss_cold
+   The PMOS-pair clamp's tail sat near 0.65 V plus |Vgs|, about 1.5 V, with VIN at 1.62 V, so
+   comp rose to 1.55 V. The clamp became a common-gate comparison at 0.5 uA whose injected
+   current is cancelled by a cascoded matched sink, holding 0.62 to 0.67 V at every corner.
+
+Lower clamp follower leaking
+   The follower leaked current from comp that fell off exponentially above 0.35 V, for about
+   0.3 Mohm of output resistance. A PMOS pair whose detect node rests at 0 V now drives a
+   current-limited pull-up and leaks nothing.
+
+Cancel sink cost 30 dB
+   The upper clamp's plain cancel sink loaded comp through its output conductance. Cascoding it
+   from the NMOS cascode gate brought the output resistance back to about 100 Mohm.
+
+Overflow leakage at ff_hot
+   The overflow PMOS leaked about 1 nA below the clamp, multiplied 16 times by its mirror. Its
+   gate moved to the 0.45 V level and the mirror diode got a 0.1 uA bleed.
+
+Cascode gate diode at ss_cold
+   The narrow PMOS diode for the cascode gate needed more than VIN, which put that gate at
+   0.06 V. A matched diode under a triode PMOS fixed it.
+
+False DC solution
+   The upward DC sweep at ss_cold converged to a state with comp near 0.31 V that no transient
+   shows. The gain sweep now runs downward from the lower clamp.
+
+Error amplifier sign and cascode bias
+   fb was first on the side that raises comp, and the NMOS cascode gate sat at 1.34 V, which
+   put the cascode in triode. The inputs were swapped and the cascode diode resized to put its
+   gate at 0.97 V.
+
+PFM and zero-current comparators
+--------------------------------
+
+Soft zero-current sense node
+   Two stacked diode clamps and an inverter threshold near 0.8 V gave a soft transfer, and the
+   stage tripped at -16 mA. A single clamp diode mirrored into a current comparator now sets the
+   trip by current.
+
+Zero-current static imbalance
+   The LX device had a larger drain voltage than its diode, and the sinks used unequal fingers.
+   Both sides got cascodes and the sinks use 1 um fingers throughout.
+
+Zero-current delay of 22 ns
+   The sense node's drain capacitance made the stage trip late. A built-in offset of about
+   2 mA makes it trip early, from 15% extra sink current and an rppd resistor, whose
+   temperature drifts cancel (2.0 to 2.6 mA over the corners).
+
+PFM hysteresis of 3.4 mV and 555 ns of delay
+   A 3% switched mirror fraction was too large for the pair's gm/I, and 1 uA into large PMOS
+   loads was too slow. A 1% switched device, 6/1 um loads, a 2 uA tail and a 1 uA second stage
+   give 1 mV and at most 215 ns.
+
+Whole converter
+---------------
+
+Operating point of the whole converter
+   The operating point failed with the co-simulated controller, because the bridge of the PFM
+   comparator's output alternated between the analog and event solutions. The converter
+   benches start their transient with ``uic`` while EN is low, so every block settles from
+   power-up in the first 200 ns.
+
+Twice the run time from XSPICE's trtol
+   ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, which doubled the
+   time points of an idle converter. The configuration sets ``xtrtol`` back to 7 and keeps
+   reltol at its default.

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan added five
+cases later. Each finding below is kept with the run that must show it closed. A run named here
+is a bench of ``signoff/acaboost.toml``; where the part is not built yet the finding stands in
+``signoff/pending``.
+
+Severity is *blocks* where a locked row fails as planned and *margin* where the row holds with
+too little room.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - O1
+     - The equaliser saturates while LX sits above VIN, so the sense current starts at 5 to 10
+       times its value and a one-step blank ends every pulse near 31 mA.
+     - blocks
+     - Park switches tie the amplifier's LX input and the sense drain to VSS while MN is off,
+       and blanking is two steps (62.5 ns).
+     - ``sense`` (vsense at the end of blanking), ``regulation`` at 20 mA
+   * - O2
+     - The quiescent bench reads the comparator before the bias settles, enters PWM and pulses
+       at every tick with VOUT held at 3.03 V.
+     - blocks
+     - The controller waits 96 steps after EN, goes straight to PFM when VOUT is already above
+       2.95 V, and enters PWM only after three PFM pulses in a row.
+     - ``quiescent`` (mode and switching cycles)
+   * - O3
+     - A comp range up to 1.0 V does not fit a comparator input pair at 1.62 V and -40 C.
+     - blocks
+     - vsense is 1.6 V/A times the current plus 0.25 V, so comp runs from 0.35 to 0.65 V
+       into a PMOS pair.
+     - ``startup`` at ss_cold
+   * - O4
+     - At 1 mA and ss_cold a single PFM pulse is smaller than the comparator's hysteresis at
+       VOUT, bursts grow to four pulses and the controller toggles into PWM.
+     - margin
+     - 1 mV of hysteresis at fb, a MIM speed-up capacitor across the divider's upper leg, and
+       PWM entry after three pulses in a row.
+     - ``regulation`` at 1 mA (mode changes)
+   * - O5
+     - A single small sense FET mismatches its slice by 3.5% at 3 sigma.
+     - margin
+     - The sense FET is four separate unit fingers of MN spread through the slice.
+     - ``sense`` with 30 mismatch samples a corner
+   * - L1
+     - With VOUT below VIN, MP conducts the load current, zero never comes and start-up hangs
+       near 1.6 V.
+     - blocks
+     - MP stays off until VOUT passes 2.3 V (start_diode), and every synchronous cycle
+       releases MP after 16 steps.
+     - ``startup`` at every corner
+   * - L2
+     - A cross-coupled VOUT/VIN selector starves the drivers while VOUT is near VIN.
+     - blocks
+     - No selector. MN is driven from VIN and MP from VOUT.
+     - ``startup`` at ss_cold
+   * - L3
+     - comp rests on a clamp during PFM, so PWM starts at the wrong current after a load step.
+     - blocks
+     - comp and its capacitor are held at a 0.45 V preset in PFM and released in PWM.
+     - ``step`` at every corner
+   * - L4
+     - Start-up overruns 40 us at ss_cold through overshoot and held ticks that pulse past the
+       skip threshold.
+     - blocks
+     - comp is preset at 2.95 V for one tick, and a held tick samples the comparator again.
+     - ``startup`` (settle time and peak)
+   * - L5
+     - LX overshoot in the dead time exceeds the drain rating of minimum-length devices.
+     - margin
+     - MN at 0.6 um and MP at 0.5 um, break-before-make from the gate voltages.
+     - ``regulation`` (LX peak)
+   * - B1
+     - A 20 kHz crossover gives about 195 mV of droop on the load step.
+     - blocks
+     - Crossover of at least 40 kHz at 30 mA (80 kohm and 250 pF) with the comp preset.
+     - ``step``, ``loop``
+   * - B2
+     - The controller's flip-flops at 32 MHz take the quiescent current past 50 uA.
+     - blocks
+     - In PFM idle only the divide-by-16 runs at 32 MHz and the rest is clocked once a tick.
+     - ``quiescent``; the controller's own share needs a gate-level power run, which is open
+   * - B3
+     - comp slews from the lower clamp to the current limit in 32 to 64 us.
+     - blocks
+     - comp leaves reset free to rise to the upper clamp during the bias wait and diode phase.
+     - ``startup``
+   * - B4
+     - Switch resistance and drive loss were optimistic.
+     - margin
+     - MN 4 mm at 0.6 um, MP 6 mm at 0.5 um, losses re-budgeted.
+     - ``regulation`` at 20 mA (efficiency) at every corner
+   * - B5
+     - A 1.5 mV cold offset on 36 mV of V_LX is 4.2% of sense error.
+     - margin
+     - V_LX of 50 to 80 mV at 100 mA and an input pair sized for 1 mV at 3 sigma.
+     - ``sense``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R1
+     - At 1.98 V and a steady 10 mA, PWM pulses at the lower clamp carry more than the load,
+       short and skipped ticks send the controller to PFM, and three PFM pulses bring it back,
+       so it hunts with about 36 mV of sawtooth.
+     - blocks
+     - PWM is left only when at least six of the last eight ticks were skipped. Short pulses
+       no longer count.
+     - ``regulation`` at 10 mA (mode changes)
+   * - R2
+     - With VIN up before VDDL, a latch-type MN shifter has neither input driven and can power
+       up with MN on, about 0.96 A through the inductor.
+     - blocks
+     - The MN shifter's output is held low in the VIN domain directly from EN low, which is
+       also its state while VDDL is absent.
+     - ``vin_first``
+   * - R3
+     - The extracted sense ratio is judged only on the schematic, so a layout that adds 6% of
+       error would pass.
+     - blocks
+     - The drawn sense_core gets a configuration of kind analog holding both sense-ratio rows
+       on its extracted netlist with wire resistance.
+     - open until sense_core is drawn
+   * - R4
+     - A preset at comp alone needs 20 us to move the 250 pF through 80 kohm, so a burst soon
+       after PFM starts from the old clamp level and recovers in 13 us.
+     - blocks
+     - The preset switch drives the capacitor's own node as well as comp.
+     - ``step`` (second step, from 5 mA through PFM), ``error_amp`` (preset settling)
+   * - R5
+     - An error figure with only a maximum passes any large negative error.
+     - blocks
+     - Both error figures are magnitudes, taken for each sample before the worst is picked.
+     - ``sense``; the model's agreement is open until the model is built

@@ -1,0 +1,247 @@
+// Mode controller of the acaboost boost converter.
+// It divides the 32 MHz clock by 16 into the 2 MHz tick and runs one switching cycle per tick:
+// a pulse of MN ended by the current trip (after blanking) or a step count, then MP until zero
+// current or its step limit. Start-up, PWM and PFM differ only in which divider tap is read,
+// how the pulse ends and whether MP is driven; trip and zero act asynchronously on the switches.
+`timescale 1ns / 1ps
+
+module mode_controller (
+    input  logic       clk,
+    input  logic       enable,
+    input  logic       trip,
+    input  logic       zero,
+    input  logic       above,
+    output logic       n_on,
+    output logic       p_on,
+    output logic       pwm_en,
+    output logic       preset,
+    output logic [1:0] tap_select,
+    output logic       ramp_reset
+);
+
+  localparam logic [1:0] TAP_FB = 2'd0, TAP_SKIP = 2'd1, TAP_START = 2'd2, TAP_SYNC = 2'd3;
+
+  localparam int BIAS_WAIT_STEPS = 96;
+  localparam int BLANK_STEPS = 2;
+  localparam int MAX_ON_STEPS = 14;
+  localparam int PFM_ON_STEPS = 3;
+  localparam int MIN_P_STEPS = 2;
+  localparam int MAX_P_STEPS = 16;
+  localparam int PFM_ENTRY_PULSES = 3;
+  localparam int PWM_EXIT_SKIPS = 6;
+
+  typedef enum logic [2:0] {
+    BIAS_WAIT,
+    START_DIODE,
+    START_SYNC,
+    START_PRESET,
+    PWM,
+    PFM
+  } state_t;
+
+  // enable synchroniser, also the reset
+  logic enable_meta, reset_n;
+  always_ff @(posedge clk or negedge enable)
+    if (!enable) {reset_n, enable_meta} <= 2'b00;
+    else {reset_n, enable_meta} <= {enable_meta, 1'b1};
+
+  // divide by 16
+  logic [3:0] divider;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) divider <= '0;
+    else divider <= divider + 4'd1;
+  wire tick_now = (divider == 4'd15);
+
+  // registers of the gated domain
+  state_t state;
+  logic [6:0] wait_count;
+  logic [4:0] step;
+  logic in_cycle, n_done, n_done_seen, p_done, blank_ok, p_min_ok;
+  logic tick_pending, tap_fresh, cycle_uses_trip, cycle_syncs, cycle_pfm;
+  logic [1:0] pulse_run;
+  logic [7:0] skip_history;
+
+  // PFM idle runs only the divider, so the gated clock ticks once a tick
+  wire idle = !in_cycle && !n_done && !p_done && !tick_pending;
+  wire clock_enable = !(state == PFM && idle && !tick_now);
+  logic gated_clk;
+  clock_gate gate (.clk(clk), .enable(clock_enable), .gated_clk(gated_clk));
+
+  // asynchronous ends of each phase
+  wire trip_kill = trip && blank_ok;
+  wire zero_kill = zero && p_min_ok;
+
+  // the trip and zero flops are clocked by their own events and cleared between cycles
+  logic cycle_clear, n_tripped, n_counted, p_zeroed, p_counted;
+  wire clear_n = reset_n && !cycle_clear;
+
+  always_ff @(posedge trip_kill or negedge clear_n)
+    if (!clear_n) n_tripped <= 1'b0;
+    else n_tripped <= 1'b1;
+
+  always_ff @(posedge zero_kill or negedge clear_n)
+    if (!clear_n) p_zeroed <= 1'b0;
+    else p_zeroed <= 1'b1;
+
+  assign n_done = n_tripped || n_counted;
+  assign p_done = p_zeroed || p_counted || (n_done && !cycle_syncs);
+
+  // switch commands; no two inputs of one gate change at the same edge in opposite ways
+  assign n_on = in_cycle && !n_done;
+  assign p_on = in_cycle && n_done && !p_done && cycle_syncs;
+  assign ramp_reset = !n_on;
+
+  // comparator reading at a tick; a fresh tap is not read
+  wire reading_valid = !tap_fresh;
+  wire is_above = reading_valid && above;
+  wire can_start = !in_cycle && !n_done && !p_done;
+  wire tick_fires = (tick_now || tick_pending) && can_start;
+
+  function automatic logic [1:0] tap_of(state_t s);
+    case (s)
+      BIAS_WAIT, START_SYNC, START_PRESET: tap_of = TAP_START;
+      START_DIODE: tap_of = TAP_SYNC;
+      PWM: tap_of = TAP_SKIP;
+      default: tap_of = TAP_FB;
+    endcase
+  endfunction
+
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n) begin
+      state <= BIAS_WAIT;
+      wait_count <= '0;
+      step <= '0;
+      in_cycle <= 1'b0;
+      cycle_clear <= 1'b1;
+      n_counted <= 1'b0;
+      p_counted <= 1'b0;
+      n_done_seen <= 1'b0;
+      blank_ok <= 1'b0;
+      p_min_ok <= 1'b0;
+      tick_pending <= 1'b0;
+      tap_fresh <= 1'b0;
+      cycle_uses_trip <= 1'b0;
+      cycle_syncs <= 1'b0;
+      cycle_pfm <= 1'b0;
+      pulse_run <= '0;
+      skip_history <= '0;
+      pwm_en <= 1'b0;
+      preset <= 1'b1;
+      tap_select <= TAP_FB;
+    end else begin
+      cycle_clear <= !in_cycle;
+      if (!in_cycle) begin
+        n_counted <= 1'b0;
+        p_counted <= 1'b0;
+      end
+
+      // cycle in progress
+      if (in_cycle) begin
+        if (!n_done && step == (cycle_pfm ? PFM_ON_STEPS - 1 : MAX_ON_STEPS - 1)) n_counted <= 1'b1;
+        if (n_done_seen && !p_done && (!cycle_syncs || step == MAX_P_STEPS - 1)) p_counted <= 1'b1;
+        step <= step + 5'd1;
+        if (!n_done && step == BLANK_STEPS - 1 && cycle_uses_trip) blank_ok <= 1'b1;
+        if (n_done) blank_ok <= 1'b0;
+        n_done_seen <= n_done;
+        if (n_done && !n_done_seen) begin
+          step <= '0;
+          p_min_ok <= 1'b0;
+        end else if (n_done_seen && step == MIN_P_STEPS - 1) p_min_ok <= cycle_syncs;
+        if (p_done) begin
+          in_cycle <= 1'b0;
+          p_min_ok <= 1'b0;
+          n_done_seen <= 1'b0;
+        end
+      end
+
+      // bias wait after enable
+      if (state == BIAS_WAIT) begin
+        wait_count <= wait_count + 7'd1;
+        if (wait_count == BIAS_WAIT_STEPS - 1) begin
+          // a charged output goes straight to PFM
+          if (above) state <= PFM;
+          else state <= START_DIODE;
+          preset <= above;
+          pwm_en <= !above;
+          tap_fresh <= 1'b1;
+        end
+      end
+
+      // one decision a tick, held while a cycle runs
+      if (tick_now && !tick_fires) tick_pending <= 1'b1;
+      if (tick_fires && state != BIAS_WAIT) begin
+        tick_pending <= 1'b0;
+        tap_fresh <= 1'b0;
+        case (state)
+          START_DIODE:
+            if (is_above) state <= START_SYNC;
+            else start_cycle(1'b1, 1'b0, 1'b0);
+          START_SYNC:
+            if (is_above) begin
+              state <= START_PRESET;
+              preset <= 1'b1;
+            end else start_cycle(1'b1, 1'b1, 1'b0);
+          START_PRESET: begin
+            state <= PWM;
+            preset <= 1'b0;
+            skip_history <= '0;
+          end
+          PWM: begin
+            skip_history <= {skip_history[6:0], is_above};
+            if (is_above && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
+              state <= PFM;
+              pwm_en <= 1'b0;
+              preset <= 1'b1;
+              pulse_run <= '0;
+            end else if (!is_above) start_cycle(1'b1, 1'b1, 1'b0);
+          end
+          PFM:
+            if (!reading_valid || is_above) pulse_run <= '0;
+            else if (pulse_run == PFM_ENTRY_PULSES - 1) begin
+              state <= PWM;
+              preset <= 1'b0;
+              skip_history <= '0;
+              start_cycle(1'b1, 1'b1, 1'b0);
+            end else begin
+              pulse_run <= pulse_run + 2'd1;
+              if (pulse_run == 1) pwm_en <= 1'b1;
+              start_cycle(1'b0, 1'b1, 1'b1);
+            end
+          default: ;
+        endcase
+      end
+
+      // the tap follows the state; a change is not read for one tick
+      if (tap_select != tap_of(state)) begin
+        tap_select <= tap_of(state);
+        tap_fresh <= 1'b1;
+      end
+    end
+
+  task automatic start_cycle(input logic uses_trip, input logic syncs, input logic pfm);
+    in_cycle <= 1'b1;
+    step <= '0;
+    blank_ok <= 1'b0;
+    n_done_seen <= 1'b0;
+    cycle_uses_trip <= uses_trip;
+    cycle_syncs <= syncs;
+    cycle_pfm <= pfm;
+  endtask
+
+  function automatic int count_ones(input logic [7:0] bits);
+    count_ones = 0;
+    for (int i = 0; i < 8; i++) count_ones += bits[i];
+  endfunction
+
+endmodule
+
+// Latch-based clock gate; the latch is open while clk is low so enable cannot glitch the pulse.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+  logic enable_latched;
+  always_latch if (!clk) enable_latched = enable;
+  assign gated_clk = clk && enable_latched;
+endmodule

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Figures of the whole-converter benches, from the waveforms a deck writes with wrdata."""
+import os
+import sys
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def load(path, columns):
+    """Read a wrdata file with vector names in its first line; every column must be present and finite."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unreadable row ({error})") from None
+    if not header or header[0] != "time":
+        raise MeasurementError(f"{path}: first column is not time")
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: missing columns {missing}")
+    if data.shape[0] < 3 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    # ngspice repeats a time point at breakpoints; keep the later sample
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: data[keep, header.index(name)] for name in ["time"] + list(columns)}
+
+
+def crossings(time, signal, threshold, direction):
+    """Interpolated times where signal crosses threshold upwards (+1) or downwards (-1)."""
+    above = signal > threshold
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+
+
+def average(time, signal, start, stop):
+    """Time average over [start, stop] by the trapezoid rule, interpolated at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s outside the data")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def window(time, lower, upper=None):
+    upper = time[-1] if upper is None else upper
+    return (time >= lower) & (time <= upper)
+
+
+def regulation(w, settle, logic_threshold):
+    """Steady-state figures over a whole number of switching periods after settle."""
+    time = w["time"]
+    edges = crossings(time, w["n_on"], logic_threshold, +1)
+    edges = edges[edges >= settle]
+    if len(edges) < 3:
+        raise MeasurementError(f"only {len(edges)} switching cycles after {settle:.3g} s")
+    start, stop = edges[0], edges[-1]
+    power_in = average(time, w["vin"] * w["i_vin"], start, stop)
+    power_in += average(time, w["vddl"] * w["i_vddl"], start, stop)
+    power_in += average(time, w["vref"] * w["i_vref"], start, stop)
+    power_in += average(time, w["clk"] * w["i_clk"], start, stop)
+    power_out = average(time, w["vout"] * w["i_load"], start, stop)
+    if power_in <= 0:
+        raise MeasurementError("input power is not positive")
+    inside = window(time, start, stop)
+    vout = w["vout"][inside]
+    mode = w["pwm_en"]
+    changes = len(crossings(time[inside], mode[inside], logic_threshold, +1))
+    changes += len(crossings(time[inside], mode[inside], logic_threshold, -1))
+    return {
+        "vout_v": [float(vout.min()), float(vout.max())],
+        "fsw_khz": (len(edges) - 1) / (stop - start) / 1e3,
+        "efficiency_pct": 100 * power_out / power_in,
+        "ripple_mv": 1e3 * float(vout.max() - vout.min()),
+        "lx_peak_v": float(w["lx"][inside].max()),
+        "mode_changes": changes,
+        "cycles": len(edges) - 1,
+    }
+
+
+def settle_time(time, signal, start, target, tolerance):
+    """Time from start until signal enters target +- tolerance for good; the whole span if it never does."""
+    after = time >= start
+    t, y = time[after], signal[after]
+    outside = np.abs(y - target) > tolerance
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(t) - 1:
+        return float(t[-1] - start)
+    return float(t[last + 1] - start)
+
+
+def startup(w, logic_threshold):
+    time = w["time"]
+    enable = crossings(time, w["en"], logic_threshold, +1)
+    if len(enable) != 1:
+        raise MeasurementError(f"{len(enable)} enable edges, expected one")
+    return {
+        "settle_us": 1e6 * settle_time(time, w["vout"], enable[0], 3.0, 0.02 * 3.0),
+        "vout_peak_v": float(w["vout"].max()),
+    }
+
+
+def load_steps(w, low, high):
+    """Droop and recovery after each rising load step from low to high current."""
+    time = w["time"]
+    midpoint = (low + high) / 2
+    rises = crossings(time, w["i_load"], midpoint, +1)
+    falls = crossings(time, w["i_load"], midpoint, -1)
+    if len(rises) == 0:
+        raise MeasurementError("no load step found")
+    droops, recoveries = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if len(later) else time[-1]
+        if rise - 2e-6 < time[0]:
+            raise MeasurementError("less than 2 us before a step")
+        before = average(time, w["vout"], rise - 2e-6, rise)
+        during = window(time, rise, end)
+        droops.append(1e3 * (before - float(w["vout"][during].min())))
+        recovery = settle_time(time[during], w["vout"][during], rise, before, 0.01 * before)
+        recoveries.append(1e6 * recovery)
+    return {"droop_mv": droops, "recovery_us": recoveries}
+
+
+def quiescent(w, settle, logic_threshold):
+    time = w["time"]
+    stop = time[-1]
+    if settle >= stop:
+        raise MeasurementError("no data after settling")
+    power = average(time, w["vin"] * w["i_vin"], settle, stop)
+    power += average(time, w["vout"] * w["i_hold"], settle, stop)
+    power += average(time, w["vddl"] * w["i_vddl"], settle, stop)
+    vin = average(time, w["vin"], settle, stop)
+    inside = window(time, settle, stop)
+    cycles = len(crossings(time[inside], w["n_on"][inside], logic_threshold, +1))
+    return {
+        "iq_ua": 1e6 * power / vin,
+        "pwm_mode": int(w["pwm_en"][-1] > logic_threshold),
+        "switching_cycles": cycles,
+    }
+
+
+def tone(time, signal, frequency, start, periods):
+    """Complex amplitude of one tone over a whole number of its periods."""
+    stop = start + periods / frequency
+    if stop > time[-1] + 1e-12:
+        raise MeasurementError(f"{periods} periods at {frequency:.4g} Hz run past the data")
+    grid = np.linspace(start, stop, 64 * periods * 16 + 1)
+    values = np.interp(grid, time, signal)
+    values = values - values.mean()
+    kernel = np.exp(-2j * np.pi * frequency * (grid - start))
+    integrand = values * kernel
+    return 2 * np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid)) / (stop - start)
+
+
+def phase_margin(w, frequencies, start, periods):
+    """Loop gain -vout/divider_top at each injected tone, crossover by log interpolation."""
+    time = w["time"]
+    gains = []
+    for frequency, count in zip(frequencies, periods):
+        x = tone(time, w["divider_top"], frequency, start, count)
+        y = tone(time, w["vout"], frequency, start, count)
+        if abs(x) == 0:
+            raise MeasurementError("no injected signal at the divider")
+        gains.append(-y / x)
+    magnitude = np.abs(gains)
+    phase = np.unwrap(np.angle(gains))
+    phase = np.where(phase > 0, phase - 2 * np.pi, phase)
+    if not (magnitude[0] > 1 > magnitude[1]):
+        raise MeasurementError(f"crossover not between the tones, gains {magnitude[0]:.3g} and {magnitude[1]:.3g}")
+    logf = np.log10(frequencies)
+    fraction = np.log10(magnitude[0]) / (np.log10(magnitude[0]) - np.log10(magnitude[1]))
+    crossover = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+    phase_at = phase[0] + fraction * (phase[1] - phase[0])
+    return {
+        "crossover_khz": crossover / 1e3,
+        "phase_margin_deg": 180 + np.degrees(phase_at),
+        "gain_low_db": 20 * np.log10(magnitude[0]),
+        "gain_high_db": 20 * np.log10(magnitude[1]),
+    }
+
+
+def report(figures):
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.6g}")
+
+
+REGULATION_COLUMNS = ["vout", "lx", "vin", "i_vin", "vddl", "i_vddl", "vref", "i_vref", "clk", "i_clk", "i_load", "n_on", "pwm_en"]
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasurementError("usage: converter_figures.py regulation|startup|step|quiescent|loop")
+    bench = argv[1]
+    if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VLOGIC" not in os.environ:
+        raise MeasurementError("SIGNOFF_DIR and SIGNOFF_VLOGIC must be set")
+    folder = os.environ["SIGNOFF_DIR"]
+    logic = float(os.environ["SIGNOFF_VLOGIC"]) / 2
+    path = os.path.join(folder, f"{bench}.dat")
+    if bench == "regulation":
+        report(regulation(load(path, REGULATION_COLUMNS), 30e-6, logic))
+    elif bench == "startup":
+        report(startup(load(path, ["vout", "en"]), logic))
+    elif bench == "step":
+        report(load_steps(load(path, ["vout", "i_load"]), 0.5e-3, 25e-3))
+    elif bench == "quiescent":
+        report(quiescent(load(path, ["vin", "i_vin", "vout", "i_hold", "vddl", "i_vddl", "n_on", "pwm_en"]), 10e-6, logic))
+    elif bench == "loop":
+        report(phase_margin(load(path, ["vout", "divider_top"]), [25e3, 100e3], 40e-6, [2, 8]))
+    else:
+        raise MeasurementError(f"unknown bench {bench}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasurementError as error:
+        print(f"converter_figures: {error}", file=sys.stderr)
+        sys.exit(1)

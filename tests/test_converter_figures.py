@@ -1,0 +1,223 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import converter_figures as figures  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+    return str(path)
+
+
+def square(time, period, high_time, level, delay=0.0):
+    phase = np.mod(time - delay, period)
+    return np.where((phase < high_time) & (time >= delay), level, 0.0)
+
+
+def steady(duration=40e-6, efficiency=0.8, ripple=0.008, pwm_edges=()):
+    time = np.linspace(0, duration, 400001)
+    vout = 3.0 + ripple / 2 * np.sin(2 * np.pi * 2e6 * time)
+    load = np.full_like(time, 0.02)
+    vin = np.full_like(time, 1.8)
+    i_vin = np.full_like(time, 3.0 * 0.02 / 1.8 / efficiency)
+    pwm = np.full_like(time, 1.2)
+    for edge in pwm_edges:
+        pwm = np.where(time >= edge, 1.2 - pwm, pwm)
+    return {
+        "time": time, "vout": vout, "lx": 3.0 + 0.7 * square(time, 500e-9, 50e-9, 1.0),
+        "vin": vin, "i_vin": i_vin, "vddl": np.full_like(time, 1.2), "i_vddl": np.zeros_like(time),
+        "vref": np.full_like(time, 1.2), "i_vref": np.zeros_like(time), "clk": np.full_like(time, 1.2),
+        "i_clk": np.zeros_like(time), "i_load": load,
+        "n_on": square(time, 500e-9, 150e-9, 1.2, delay=10e-9), "pwm_en": pwm,
+    }
+
+
+def test_crossings_direction_and_time():
+    time = np.linspace(10e-9, 1e-6, 9901)
+    signal = np.sin(2 * np.pi * 2e6 * time)
+    rising = figures.crossings(time, signal, 0.0, +1)
+    falling = figures.crossings(time, signal, 0.0, -1)
+    assert np.allclose(rising, [500e-9], atol=1e-11)
+    assert np.allclose(falling, [250e-9, 750e-9], atol=1e-11)
+
+
+def test_average_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert figures.average(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(figures.MeasurementError):
+        figures.average(time, time, 0.5, 1.5)
+
+
+def test_regulation_known_answers():
+    result = figures.regulation(steady(), 10e-6, 0.6)
+    assert result["efficiency_pct"] == pytest.approx(80.0, rel=2e-3)
+    assert result["fsw_khz"] == pytest.approx(2000, rel=1e-3)
+    assert result["ripple_mv"] == pytest.approx(8.0, rel=1e-2)
+    assert result["vout_v"][0] == pytest.approx(2.996, abs=1e-4)
+    assert result["vout_v"][1] == pytest.approx(3.004, abs=1e-4)
+    assert result["lx_peak_v"] == pytest.approx(3.7)
+    assert result["mode_changes"] == 0
+
+
+def test_regulation_counts_mode_changes_both_ways():
+    result = figures.regulation(steady(pwm_edges=(20e-6, 25e-6, 30e-6)), 10e-6, 0.6)
+    assert result["mode_changes"] == 3
+
+
+def test_regulation_counts_every_supply():
+    waveform = steady(efficiency=0.8)
+    waveform["i_vddl"] = np.full_like(waveform["time"], 0.01 * 0.06 / 1.2)
+    result = figures.regulation(waveform, 10e-6, 0.6)
+    assert result["efficiency_pct"] == pytest.approx(100 * 0.06 / (0.075 + 0.0006), rel=2e-3)
+
+
+def test_regulation_needs_cycles():
+    waveform = steady()
+    waveform["n_on"] = np.zeros_like(waveform["time"])
+    with pytest.raises(figures.MeasurementError):
+        figures.regulation(waveform, 10e-6, 0.6)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 50e-6, 50001)
+    vout = 3.0 - 3.0 * np.exp(-(time - 1e-6).clip(0) / 5e-6)
+    # 3.0 * exp(-t / 5 us) = 0.06 at t = 5 us * ln(50)
+    assert figures.settle_time(time, vout, 1e-6, 3.0, 0.06) == pytest.approx(5e-6 * np.log(50), rel=1e-3)
+
+
+def test_settle_time_when_never_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    assert figures.settle_time(time, np.full_like(time, 2.5), 1e-6, 3.0, 0.06) == pytest.approx(9e-6)
+
+
+def test_startup_peak_and_settle():
+    time = np.linspace(0, 50e-6, 50001)
+    en = np.where(time > 1e-6, 1.2, 0.0)
+    ramp = np.clip((time - 1e-6) / 20e-6, 0, 1) * 3.2
+    vout = np.where(time < 21e-6, ramp, 3.0 + 0.2 * np.exp(-(time - 21e-6) / 2e-6))
+    result = figures.startup({"time": time, "vout": vout, "en": en}, 0.6)
+    assert result["vout_peak_v"] == pytest.approx(3.2, abs=1e-3)
+    # above 3.06 until 2 us * ln(0.2 / 0.06) after the peak
+    assert result["settle_us"] == pytest.approx(20 + 2 * np.log(0.2 / 0.06), abs=0.01)
+
+
+def dip(time, at, depth, tau):
+    after = (time - at).clip(0)
+    return np.where(time >= at, -depth * (after / tau) * np.exp(1 - after / tau), 0.0)
+
+
+@pytest.mark.parametrize("first,second", [(0.05, 0.09), (0.09, 0.05)])
+def test_load_steps_in_both_orders(first, second):
+    time = np.linspace(0, 60e-6, 60001)
+    load = np.where((time > 10e-6) & (time < 25e-6), 0.025, 0.0005)
+    load = np.where(time > 40e-6, 0.025, load)
+    vout = 3.0 + dip(time, 10e-6, first, 1e-6) + dip(time, 40e-6, second, 1e-6)
+    result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
+    assert result["droop_mv"] == pytest.approx([1e3 * first, 1e3 * second], rel=1e-3)
+    # recovery: depth * x * e^(1-x) = 0.03 beyond the peak
+    for depth, recovery in zip((first, second), result["recovery_us"]):
+        x = np.linspace(1, 20, 200001)
+        expected = x[np.nonzero(depth * x * np.exp(1 - x) > 0.03)[0][-1] + 1]
+        assert recovery == pytest.approx(expected, rel=2e-3)
+
+
+def test_load_steps_need_a_step():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(figures.MeasurementError):
+        figures.load_steps({"time": time, "vout": np.full_like(time, 3.0), "i_load": np.full_like(time, 1e-3)}, 0.5e-3, 25e-3)
+
+
+def test_quiescent_current():
+    time = np.linspace(0, 30e-6, 3001)
+    waveform = {
+        "time": time, "vin": np.full_like(time, 1.8), "i_vin": np.full_like(time, 20e-6),
+        "vout": np.full_like(time, 3.03), "i_hold": np.full_like(time, 6e-6),
+        "vddl": np.full_like(time, 1.2), "i_vddl": np.full_like(time, 3e-6),
+        "n_on": np.zeros_like(time), "pwm_en": np.zeros_like(time),
+    }
+    result = figures.quiescent(waveform, 10e-6, 0.6)
+    assert result["iq_ua"] == pytest.approx(20 + 6 * 3.03 / 1.8 + 3 * 1.2 / 1.8, rel=1e-6)
+    assert result["pwm_mode"] == 0
+    assert result["switching_cycles"] == 0
+
+
+def loop_waveform(gains, phases_deg, sign=-1):
+    time = np.linspace(0, 120e-6, 240001)
+    x = 0.005 * np.sin(2 * np.pi * 25e3 * time) + 0.005 * np.sin(2 * np.pi * 100e3 * time)
+    y = np.zeros_like(time)
+    for frequency, gain, phase in zip((25e3, 100e3), gains, phases_deg):
+        y += sign * gain * 0.005 * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    return {"time": time, "vout": 3.0 + y, "divider_top": 3.0 + x}
+
+
+def test_phase_margin_known_answer():
+    # |T| 4 and 0.5 a factor 4 apart in frequency: crossover at 25 kHz * 4^(2/3)
+    result = figures.phase_margin(loop_waveform((4.0, 0.5), (-100.0, -140.0)), [25e3, 100e3], 40e-6, [2, 8])
+    assert result["crossover_khz"] == pytest.approx(25 * 4 ** (2 / 3), rel=1e-3)
+    assert result["phase_margin_deg"] == pytest.approx(180 - 100 - 40 * 2 / 3, abs=0.2)
+
+
+def test_phase_margin_sign():
+    # a loop of the wrong sign reads 180 degrees away
+    right = figures.phase_margin(loop_waveform((4.0, 0.5), (-100.0, -140.0)), [25e3, 100e3], 40e-6, [2, 8])
+    wrong = figures.phase_margin(loop_waveform((4.0, 0.5), (-100.0, -140.0), sign=+1), [25e3, 100e3], 40e-6, [2, 8])
+    assert abs(abs(right["phase_margin_deg"] - wrong["phase_margin_deg"]) - 180) < 1
+
+
+def test_phase_margin_needs_a_bracket():
+    with pytest.raises(figures.MeasurementError):
+        figures.phase_margin(loop_waveform((4.0, 2.0), (-100.0, -140.0)), [25e3, 100e3], 40e-6, [2, 8])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(figures.MeasurementError):
+        figures.load(str(tmp_path / "none.dat"), ["vout"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "a.dat", {"time": np.arange(5.0), "vout": np.ones(5)})
+    with pytest.raises(figures.MeasurementError):
+        figures.load(path, ["vout", "en"])
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "truncated.dat", "no_time.dat"])
+def test_garbled_inputs_fail(case):
+    with pytest.raises(figures.MeasurementError):
+        figures.load(os.path.join(CASES, case), ["vout", "en"])
+
+
+def test_repeated_time_points_are_merged(tmp_path):
+    path = write(tmp_path / "a.dat", {"time": np.array([0, 1, 1, 2.0]), "vout": np.array([0, 1, 2, 3.0])})
+    waveform = figures.load(path, ["vout"])
+    assert list(waveform["time"]) == [0, 1, 2]
+    assert list(waveform["vout"]) == [0, 2, 3]
+
+
+def test_command_fails_without_environment(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
+    result = subprocess.run([sys.executable, script, "startup"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_prints_figures(tmp_path):
+    time = np.linspace(0, 50e-6, 5001)
+    write(tmp_path / "startup.dat", {"time": time, "vout": np.where(time > 10e-6, 3.0, 1.7), "en": np.where(time > 1e-6, 1.2, 0.0)})
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VLOGIC="1.2")
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
+    result = subprocess.run([sys.executable, script, "startup"], env=environment, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert float(lines["settle_us"]) == pytest.approx(9.0, abs=0.02)
+    assert float(lines["vout_peak_v"]) == pytest.approx(3.0)
