@@ -1,6 +1,6 @@
 * Bench models around the converter: supplies, inductor, reference, clock and enable
 * input rail through its source resistance
-vsupply vin_source 0 {vdd}
+vsupply vin_source 0 pwl(0 0 {supply_ramp} {vdd})
 rsupply vin_source vin_ip 20m
 cin vin_ip cin_node 4.7u
 rcin cin_node 0 10m

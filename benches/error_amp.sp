@@ -62,8 +62,10 @@ let slope = -deriv(v(comp))
 let gain_db = 20 * log10(vecmax(slope))
 let comp_low_v = vecmin(v(comp))
 let comp_high_v = vecmax(v(comp))
-let gm_us = vecmax(-deriv(i(vheld))) * 1e6
-let supply_ua = vecmax(abs(i(vsupply_held))) * 1e6
+* gm and idle supply within 10 mV of balance, as the slew boost switches in further out
+let balance = abs(v(fb) - v(vref)) lt 10m
+let gm_us = vecmax(-deriv(i(vheld)) * balance) * 1e6
+let supply_ua = vecmax(abs(i(vsupply_held)) * balance) * 1e6
 let last = length(i(vheld)) - 1
 let source_ua = i(vheld)[last] * 1e6
 let sink_ua = -i(vheld)[0] * 1e6

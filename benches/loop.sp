@@ -3,7 +3,7 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=200n
+.param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
 * output capacitor and load
@@ -12,13 +12,13 @@ rcout cout_node 0 5m
 iload vout 0 30m
 
 * two tones of 5 mV below and above the expected crossover
-vinject_low vout inject_mid sin(0 5m 25k)
-vinject_high inject_mid divider_top sin(0 5m 100k)
+vinject_low vout inject_mid sin(0 5m 20k)
+vinject_high inject_mid divider_top sin(0 5m 80k)
 xdut vin_pin lx vout 0 vddl vref clk en divider_top acaboost
 
 .ic v(vout)=3.0
 .save v(vout) v(divider_top)
-.tran 10n 120u 35u
+.tran 10n 70u 15u uic
 
 .control
 run

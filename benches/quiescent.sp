@@ -3,7 +3,7 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=200n
+.param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
 * output capacitor held at 3.03 V from before enable
@@ -15,7 +15,7 @@ rhold hold_source vout 0.1
 xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 
 .save v(vout) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) i(vhold) v(vddl) i(vvddl) v(xdut.n_on) v(xdut.pwm_en)
-.tran 10n 30u
+.tran 10n 30u uic
 
 .control
 run

@@ -4,7 +4,7 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=200n
+.param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
 * output capacitor and load
@@ -18,7 +18,7 @@ xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 .ic v(vout)=3.0
 .save v(vout) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
 + v(clk) i(vclock) i(vmeasure_load) v(xdut.n_on) v(xdut.pwm_en)
-.tran 10n 60u 25u uic
+.tran 10n 45u 25u uic
 
 .control
 run

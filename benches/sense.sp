@@ -13,7 +13,6 @@
 .param ton = 1300n
 .param tpfm_width = 93.75n
 .param tpwm_width = 150n
-.param tblank = 62.5n
 
 * switch current starts where an inductor at VIN reaches 100 mA 30 ns after turn-on
 .param inductance = 2.2u
@@ -25,6 +24,8 @@ rin_source vin_supply vin 20m
 cin vin 0 4.7u
 vout_source vout_supply 0 3.0
 rout_source vout_supply vout 5m
+cout vout cout_esr 1u
+resr cout_esr 0 5m
 vlogic_source vddl_supply 0 {vlogic}
 rlogic_source vddl_supply vddl 1
 
@@ -84,9 +85,11 @@ linearize
 let switch_current = i(vmeas_main) + i(vmeas_slice)
 let ratio = 500 * i(vmeas_sense) / switch_current
 let vin_current = i(vmeas_vin)
+* sense path off, then enabled with MN off
 let sense_off_ua = mean(vin_current[5500,7900]) * 1e6
 let sense_idle_ua = mean(vin_current[10500,12900]) * 1e6
 let switch_ma = switch_current[13300] * 1e3
+* end of the 62.5 ns blank
 let vsense_blank_v = v(vsense)[13645]
 let ratio_error_pct = abs(ratio[13300] - 1) * 100
 print ratio_error_pct

@@ -3,7 +3,8 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=1u
+* VIN rises slowly enough to keep the LC inrush through the body diode small
+.param enable_time=6u supply_ramp=4u
 .include converter_sources.inc
 
 * output capacitor and a current-sink load
@@ -14,7 +15,7 @@ iload vout 0 5m
 xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 
 .save v(vout) v(en) i(vmeasure_inductor)
-.tran 10n 50u
+.tran 10n 50u uic
 
 .control
 run

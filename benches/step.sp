@@ -3,21 +3,21 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=200n
+.param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
-* output capacitor and a load stepped from PFM; the second step follows 30 us of 5 mA
+* output capacitor and a load stepped from PFM; the second step follows 20 us of 5 mA
 * so that comp starts from its lower clamp
 cout vout cout_node 1u
 rcout cout_node 0 5m
 vmeasure_load vout load_node 0
-iload load_node 0 pwl(0 0.5m 15u 0.5m 15.1u 25m 35u 25m 35.1u 5m 65u 5m 65.1u 0.5m 70u 0.5m 70.1u 25m)
+iload load_node 0 pwl(0 0.5m 12u 0.5m 12.1u 25m 27u 25m 27.1u 5m 47u 5m 47.1u 0.5m 52.5u 0.5m 52.6u 25m)
 
 xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 
 .ic v(vout)=3.0
 .save v(vout) i(vmeasure_load)
-.tran 10n 90u 5u
+.tran 10n 67u 5u uic
 
 .control
 run

@@ -23,19 +23,19 @@ xinput_ref_recycle recycle_minus vref tail vss sg13_hv_nmos w=6u l=1u
 
 * recycling mirrors, ratio 3 into the opposite fold
 * Output current reaches 1.5 times the tail either way, while the idle supply stays at twice the tail.
-xrecycle_plus recycle_plus recycle_plus vin vin sg13_hv_pmos w=2u l=2u
-xrecycle_minus recycle_minus recycle_minus vin vin sg13_hv_pmos w=2u l=2u
-xsource_minus fold_minus recycle_plus vin vin sg13_hv_pmos w=6u l=2u
-xsource_plus fold_plus recycle_minus vin vin sg13_hv_pmos w=6u l=2u
+xrecycle_plus recycle_plus recycle_plus vin vin sg13_hv_pmos w=4u l=2u
+xrecycle_minus recycle_minus recycle_minus vin vin sg13_hv_pmos w=4u l=2u
+xsource_minus fold_minus recycle_plus vin vin sg13_hv_pmos w=12u l=2u
+xsource_plus fold_plus recycle_minus vin vin sg13_hv_pmos w=12u l=2u
 * preset shuts the fold sources, so the amplifier leaves comp to the preset driver
 xmute_plus recycle_plus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
 xmute_minus recycle_minus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
 
 * slew boost, 3 uA more either way once the input is more than about 25 mV off
 * A recycling half below 70% of its idle current adds 1 uA to the opposite recycling diode, which its mirror triples.
-xstarve_plus_copy starve_plus recycle_plus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_plus_copy starve_plus recycle_plus vin vin sg13_hv_pmos w=2u l=2u
 xstarve_plus_limit starve_plus ibias vss vss sg13_hv_nmos w=0.35u l=4u
-xstarve_minus_copy starve_minus recycle_minus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_minus_copy starve_minus recycle_minus vin vin sg13_hv_pmos w=2u l=2u
 xstarve_minus_limit starve_minus ibias vss vss sg13_hv_nmos w=0.35u l=4u
 * inverters supplied from preset_bar, so the boost stays off while the fold sources are muted
 xboost_plus_p boost_plus starve_plus preset_bar vin sg13_hv_pmos w=0.3u l=0.4u
@@ -48,8 +48,8 @@ xboost_sink_switch recycle_plus boost_minus boost_sink vss sg13_hv_nmos w=1u l=0
 xboost_sink boost_sink ibias vss vss sg13_hv_nmos w=1u l=4u
 
 * cascodes and output mirror, 2 uA idle
-xcascode_minus mirror pcas fold_minus vin sg13_hv_pmos w=8u l=2u
-xcascode_plus comp pcas fold_plus vin sg13_hv_pmos w=8u l=2u
+xcascode_minus mirror pcas fold_minus vin sg13_hv_pmos w=16u l=1u
+xcascode_plus comp pcas fold_plus vin sg13_hv_pmos w=16u l=1u
 xncascode_minus mirror ncas mirror_low vss sg13_hv_nmos w=4u l=1u
 xncascode_plus comp ncas comp_low vss sg13_hv_nmos w=4u l=1u
 xmirror_minus mirror_low mirror vss vss sg13_hv_nmos w=4u l=2u
@@ -90,7 +90,7 @@ xhigh_overflow high_mirror level_preset high_detect high_detect sg13_hv_pmos w=1
 xhigh_diode high_mirror high_mirror vss vss sg13_hv_nmos w=1u l=2u
 * about 0.1 uA bleed, so the overflow's leakage at 85 C never reaches the pull-down
 xhigh_bleed high_mirror ibias vss vss sg13_hv_nmos w=0.5u l=20u
-xhigh_pull comp high_mirror vss vss sg13_hv_nmos w=16u l=2u
+xhigh_pull comp high_mirror vss vss sg13_hv_nmos w=40u l=2u
 
 * preset to VIN level
 * long weak pull-up, because a 1.2 V preset leaves this PMOS only just off at VIN 1.98 V
@@ -107,17 +107,18 @@ xpreset_off preset_pbias preset_vin vin vin sg13_hv_pmos w=0.6u l=0.4u
 
 * preset detector, PMOS pair at 0.45 V with a 2 uA tail
 xpreset_tail preset_tail preset_pbias vin vin sg13_hv_pmos w=2u l=2u
-xpreset_comp raise comp preset_tail preset_tail sg13_hv_pmos w=8u l=1u
-xpreset_level lower level_preset preset_tail preset_tail sg13_hv_pmos w=8u l=1u
-* Each half is compared with 1.1 uA, so both drives rest off within a few mV of 0.45 V.
-xraise_sink raise ibias vss vss sg13_hv_nmos w=1.1u l=4u
-xlower_sink lower ibias vss vss sg13_hv_nmos w=1.1u l=4u
+xpreset_cap raise cap preset_tail preset_tail sg13_hv_pmos w=6u l=2u
+xpreset_level lower level_preset preset_tail preset_tail sg13_hv_pmos w=6u l=2u
+* Each half is compared with 1.05 uA, so both drives rest off within a few mV of 0.45 V.
+xraise_sink raise ibias vss vss sg13_hv_nmos w=1.05u l=4u
+xlower_sink lower ibias vss vss sg13_hv_nmos w=1.05u l=4u
 
-* class AB drive, each side off at rest and strong once its detector trips
-xpull comp lower vss vss sg13_hv_nmos w=4u l=0.45u
+* class AB drive into cap, each side off at rest and strong once its detector trips
+* Driving cap rather than comp keeps the bypass switch out of the loop, as its kilohms would delay the 250 pF.
+xpull cap lower vss vss sg13_hv_nmos w=10u l=0.45u
 xraise_drive raise_mirror raise vss vss sg13_hv_nmos w=2u l=0.45u
 xraise_diode raise_mirror raise_mirror vin vin sg13_hv_pmos w=2u l=0.4u
-xpush comp raise_mirror vin vin sg13_hv_pmos w=10u l=0.4u
+xpush cap raise_mirror vin vin sg13_hv_pmos w=10u l=0.4u
 * shorts the 80 kohm so the integrating capacitor follows comp
 xbypass comp preset_vin cap vss sg13_hv_nmos w=20u l=0.45u
 .ends error_amp

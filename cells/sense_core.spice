@@ -76,6 +76,9 @@ xload_out drive mirror vin vin sg13_hv_pmos w=4u l=1u ng=1
 
 * cascode gate held low when disabled, so MN pulses draw no sense current
 xdrive_off drive disable_vin vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* The output is tied to VIN when disabled, because the off mirror diode
+* otherwise leaves it floating and the cold operating point can fail.
+xisense_hold isense enable_vin vin vin sg13_hv_pmos w=1u l=0.4u ng=1
 
 * dominant pole on the cascode gate
 xcompensation drive vss cap_cmim w=11.5e-6 l=11.5e-6

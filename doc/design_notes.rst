@@ -53,6 +53,30 @@ Equaliser offset from its sinks
    mismatch. Sinks of 288 um2 at high overdrive from their own long diode brought the static
    ratio sigma to 1.1%.
 
+Sense path restart after PFM
+   With the sense path disabled in PFM, its bias lines restarted slowly and the fold nodes sat
+   at VIN for about 400 ns after enable. Narrow 8 um long sinks on a 16 uA reference and bias
+   lines at L 1 um settle it in about 400 ns, inside one tick.
+
+Sign of the equaliser offset decided the start
+   With both inputs parked at ground, the offset's sign decided whether the cascode gate rested
+   near 0.45 V or at ground, which spread the ratio error at 30 ns to 19.8% with mismatch. The
+   LX sample now parks at 1 uA into 40 kohm, so the loop holds a standing cascode current
+   between pulses (worst 5% over 30 samples).
+
+Equaliser ringing
+   24/2 um mirror loads put a pole near crossover, for 7% ringing after turn-on at 52 degrees of
+   margin. 4/1 um loads give 60 degrees at 50 MHz.
+
+Floating isense with the path disabled
+   With enable low, isense floated and one ss_cold mismatch sample failed its operating point. A
+   PMOS ties isense to VIN while disabled.
+
+Sense bench forcing current from t = 0
+   Forcing 75 mA into LX from the first instant with no output capacitor stopped 2 to 13 of 30
+   ss_cold samples with "timestep too small". The bench ramps the current from zero over 100 ns
+   into a 1 uF output.
+
 Slow PWM comparator
    A high-gain mirror-load first stage swung 0.15 to 0.95 V on about 3 uA after sitting 50 mV
    on the other side, for 16 ns of delay. Diode loads and a push-pull current output give
@@ -108,6 +132,16 @@ Error amplifier sign and cascode bias
    fb was first on the side that raises comp, and the NMOS cascode gate sat at 1.34 V, which
    put the cascode in triode. The inputs were swapped and the cascode diode resized to put its
    gate at 0.97 V.
+
+Error amplifier output current
+   With a 7 uA tail over 4 uA fold sources the amplifier could drive comp with about 1 uA, so
+   comp took about 50 us to leave the preset at start-up. A plain pair gives only gm times the
+   error, so the amplifier became a recycling folded cascode with a switched slew boost, for 6.5
+   to 7 uA both ways at tt and ff_hot.
+
+Preset stalled behind the bypass switch
+   The switch that shorts comp to cap is several kilohms, more at ss_cold, so a preset that
+   drove comp left cap lagging. The preset driver now senses and drives cap directly.
 
 PFM and zero-current comparators
 --------------------------------
