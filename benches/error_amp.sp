@@ -34,7 +34,7 @@ vvin_ramp vin_ramp 0 pwl(0 0 100n {vdd})
 vsupply_upper vin_ramp vin_upper 0
 vsupply_lower vin_ramp vin_lower 0
 vvddl_ramp vddl_ramp 0 pwl(0 0 100n {vlogic})
-vpreset_source preset_source 0 pwl(0 0 500n 0 502n {vlogic})
+vpreset_source preset_source 0 pwl(0 0 2u 0 2.002u {vlogic})
 rpreset_source preset_source preset_in 1k
 xpreset_buffer preset preset_in vddl_ramp 0 sg13g2_buf_2
 vfb_low fb_low_source 0 1.15
@@ -52,7 +52,13 @@ xupper_load 0 comp_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 xlower fb_high vref comp_lower cap_lower preset ibias_lower vin_lower vddl_ramp 0 error_amp
 xlower_compensation comp_lower cap_lower 0 compensation
 xlower_load 0 comp_lower 0 0 sg13_hv_pmos w=4u l=0.4u
-.ic v(comp_upper)=0.65 v(cap_upper)=0.65 v(comp_lower)=0.35 v(cap_lower)=0.35
+* cap is held at either clamp until 50 ns before the preset edge, because an .ic does not hold after the sweep
+vprecharge_upper precharge_upper 0 0.65
+vprecharge_lower precharge_lower 0 0.35
+vprecharge_gate precharge_gate 0 pwl(0 1 1.95u 1 1.951u 0)
+sprecharge_upper precharge_upper cap_upper precharge_gate 0 precharge_switch
+sprecharge_lower precharge_lower cap_lower precharge_gate 0 precharge_switch
+.model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .control
 save all
@@ -72,8 +78,8 @@ let sink_ua = -i(vheld)[0] * 1e6
 print gain_db gm_us supply_ua source_ua sink_ua comp_low_v comp_high_v
 
 save vddl_ramp preset comp_upper cap_upper comp_lower cap_lower vsupply_upper#branch vsupply_lower#branch
-tran 1n 3u
-let edge = vecmin(time + 1 * (v(preset) lt v(vddl_ramp) / 2))
+tran 1n 4u
+let edge = vecmin(time + 1 * (v(preset) lt v(vddl_ramp) / 2) + 1 * (time lt 1u))
 let final = length(time) - 1
 let error_upper = abs(v(comp_upper) - v(comp_upper)[final]) + abs(v(cap_upper) - v(cap_upper)[final])
 let error_lower = abs(v(comp_lower) - v(comp_lower)[final]) + abs(v(cap_lower) - v(cap_lower)[final])
@@ -89,8 +95,8 @@ let preset_v = v(comp_lower)[final]
 print preset_v
 let preset_v = v(cap_lower)[final]
 print preset_v
-* held from 2.5 us to the end
-let held = time ge 2.5u
+* held from 3.5 us to the end
+let held = time ge 3.5u
 let preset_supply_ua = mean(i(vsupply_upper) * held) / mean(held) * 1e6
 print preset_supply_ua
 let preset_supply_ua = mean(i(vsupply_lower) * held) / mean(held) * 1e6

@@ -32,19 +32,21 @@ xmute_plus recycle_plus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
 xmute_minus recycle_minus preset_bar vin vin sg13_hv_pmos w=0.6u l=0.4u
 
 * slew boost, 3 uA more either way once the input is more than about 25 mV off
-* A recycling half below 70% of its idle current adds 1 uA to the opposite recycling diode, which its mirror triples.
-xstarve_plus_copy starve_plus recycle_plus vin vin sg13_hv_pmos w=2u l=2u
-xstarve_plus_limit starve_plus ibias vss vss sg13_hv_nmos w=0.35u l=4u
-xstarve_minus_copy starve_minus recycle_minus vin vin sg13_hv_pmos w=2u l=2u
-xstarve_minus_limit starve_minus ibias vss vss sg13_hv_nmos w=0.35u l=4u
-* inverters supplied from preset_bar, so the boost stays off while the fold sources are muted
-xboost_plus_p boost_plus starve_plus preset_bar vin sg13_hv_pmos w=0.3u l=0.4u
-xboost_plus_n boost_plus starve_plus vss vss sg13_hv_nmos w=0.3u l=0.45u
-xboost_minus_p boost_minus starve_minus preset_bar vin sg13_hv_pmos w=0.3u l=0.4u
-xboost_minus_n boost_minus starve_minus vss vss sg13_hv_nmos w=0.3u l=0.45u
-xboost_source_switch recycle_minus boost_plus boost_source vss sg13_hv_nmos w=1u l=0.45u
+* A recycling half below 70% of its idle current raises its flag, which sinks 1 uA from the opposite recycling diode for its mirror to triple.
+xstarve_plus_copy starve_plus_diode recycle_plus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_plus_diode starve_plus_diode starve_plus_diode vss vss sg13_hv_nmos w=1u l=4u
+xstarve_plus_mirror flag_plus starve_plus_diode vss vss sg13_hv_nmos w=1u l=4u
+xstarve_plus_threshold flag_plus pbias threshold_plus vin sg13_hv_pmos w=0.7u l=8u
+xstarve_minus_copy starve_minus_diode recycle_minus vin vin sg13_hv_pmos w=1u l=2u
+xstarve_minus_diode starve_minus_diode starve_minus_diode vss vss sg13_hv_nmos w=1u l=4u
+xstarve_minus_mirror flag_minus starve_minus_diode vss vss sg13_hv_nmos w=1u l=4u
+xstarve_minus_threshold flag_minus pbias threshold_minus vin sg13_hv_pmos w=0.7u l=8u
+* thresholds off during preset, while the mute starves both halves
+xthreshold_plus_enable threshold_plus preset_vin vin vin sg13_hv_pmos w=1u l=0.4u
+xthreshold_minus_enable threshold_minus preset_vin vin vin sg13_hv_pmos w=1u l=0.4u
+xboost_source_switch recycle_minus flag_plus boost_source vss sg13_hv_nmos w=1u l=0.45u
 xboost_source boost_source ibias vss vss sg13_hv_nmos w=1u l=4u
-xboost_sink_switch recycle_plus boost_minus boost_sink vss sg13_hv_nmos w=1u l=0.45u
+xboost_sink_switch recycle_plus flag_minus boost_sink vss sg13_hv_nmos w=1u l=0.45u
 xboost_sink boost_sink ibias vss vss sg13_hv_nmos w=1u l=4u
 
 * cascodes and output mirror, 2 uA idle
@@ -56,15 +58,14 @@ xmirror_minus mirror_low mirror vss vss sg13_hv_nmos w=4u l=2u
 xmirror_plus comp_low mirror vss vss sg13_hv_nmos w=4u l=2u
 
 * reference levels from the bias current through rppd, 0.35 V, 0.45 V and 0.65 V
-* The upper clamp replica returns its 0.5 uA through the string, so the string source is 0.5 uA.
-xlevel_source level_high pbias vin vin sg13_hv_pmos w=1u l=4u
-xlevel_top level_high level_preset vss rppd w=0.5u l=98u b=3
-xlevel_mid level_preset level_low vss rppd w=0.5u l=98.5u b=1
-xlevel_bottom level_low vss vss rppd w=0.5u l=110.5u b=5
+xlevel_source level_high pbias vin vin sg13_hv_pmos w=2u l=4u
+xlevel_top level_high level_preset vss rppd w=0.5u l=95.8u b=3
+xlevel_mid level_preset level_low vss rppd w=0.5u l=95.9u b=1
+xlevel_bottom level_low vss vss rppd w=0.5u l=112u b=5
 
 * lower clamp, PMOS pair against level_low
 * Bulks go to the tail for headroom at VIN 1.62 V and -40 C.
-xlow_tail low_tail pbias vin vin sg13_hv_pmos w=1u l=4u
+xlow_tail low_tail pbias vin vin sg13_hv_pmos w=1u l=8u
 xlow_comp low_detect comp low_tail low_tail sg13_hv_pmos w=2u l=1u
 xlow_level low_load level_low low_tail low_tail sg13_hv_pmos w=2u l=1u
 xlow_load low_load low_load vss vss sg13_hv_nmos w=1u l=2u
@@ -76,21 +77,16 @@ xlow_diode low_gate low_gate vin vin sg13_hv_pmos w=1u l=1u
 * up to 20 uA against the 6 uA that the amplifier sinks
 xlow_pull comp low_gate vin vin sg13_hv_pmos w=20u l=1u
 
-* upper clamp, common gate against a replica at level_high
-* The sense device passes its whole source current into comp below the clamp, and a matched sink takes it out again.
-xhigh_replica_source high_gate pbias vin vin sg13_hv_pmos w=1u l=4u
-xhigh_replica high_gate high_gate level_high vss sg13_hv_nmos w=1u l=1u
-xhigh_sense_source high_detect pbias vin vin sg13_hv_pmos w=1u l=4u
-xhigh_sense high_detect high_gate comp vss sg13_hv_nmos w=1u l=1u
-* cascoded, because a plain sink at comp costs 30 dB of gain
-xhigh_cancel_cascode comp ncas cancel_low vss sg13_hv_nmos w=2u l=2u
-xhigh_cancel cancel_low ibias vss vss sg13_hv_nmos w=0.545u l=4u
-* overflow into the pull-down mirror once high_detect passes level_preset plus a PMOS threshold
-xhigh_overflow high_mirror level_preset high_detect high_detect sg13_hv_pmos w=1u l=1u
-xhigh_diode high_mirror high_mirror vss vss sg13_hv_nmos w=1u l=2u
-* about 0.1 uA bleed, so the overflow's leakage at 85 C never reaches the pull-down
-xhigh_bleed high_mirror ibias vss vss sg13_hv_nmos w=0.5u l=20u
-xhigh_pull comp high_mirror vss vss sg13_hv_nmos w=40u l=2u
+* upper clamp, PMOS pair against level_high, wide for tail headroom at VIN 1.62 V and -40 C
+xhigh_tail high_tail pbias vin vin sg13_hv_pmos w=1u l=8u
+xhigh_comp high_load comp high_tail high_tail sg13_hv_pmos w=8u l=1u
+xhigh_level high_detect level_high high_tail high_tail sg13_hv_pmos w=8u l=1u
+xhigh_load high_load high_load vss vss sg13_hv_nmos w=1u l=2u
+xhigh_mirror high_detect high_load vss vss sg13_hv_nmos w=1u l=2u
+* high_detect rests at VSS below the clamp, so the pull-down leaks nothing from comp
+* Miller capacitor across the pull-down, because without it the clamp rings at about 6 MHz against the 2 pF at comp
+xhigh_compensate comp high_detect cap_cmim w=6u l=6u
+xhigh_pull comp high_detect vss vss sg13_hv_nmos w=2u l=2u
 
 * preset to VIN level
 * long weak pull-up, because a 1.2 V preset leaves this PMOS only just off at VIN 1.98 V

@@ -143,6 +143,27 @@ Preset stalled behind the bypass switch
    The switch that shorts comp to cap is several kilohms, more at ss_cold, so a preset that
    drove comp left cap lagging. The preset driver now senses and drives cap directly.
 
+Slew boost inverters at the corners
+   At 1.62 V and -40 C the boost inverters' two thresholds exceeded their supply, so their
+   outputs floated and ss_cold did not converge. At 85 C they drew crowbar current and the
+   amplifier took 18.8 uA. Each half's current is now copied into an NMOS mirror and compared
+   with a 0.175 uA source, and that flag drives the boost switch directly.
+
+Upper clamp at 0.70 V
+   The common-gate replica clamp needed comp tens of mV above its level before the overflow
+   device conducted, and its replica current pulled the reference string 7% low at ss_cold. A
+   PMOS-pair detector like the lower clamp's now drives a 2/2 um pull-down, and the string has
+   its own 1 uA source.
+
+Upper clamp oscillating at 6 MHz
+   The clamp loop has two high-impedance poles, the detector output and comp. A 54 fF cap_cmim
+   from comp to the detector output compensates it as a Miller capacitor.
+
+Preset bench started from 0 V
+   The ``.ic`` of the preset case did not hold after the DC sweep, so the first preset figures
+   were measured from an empty capacitor. Bench switches now hold cap at a clamp until 50 ns
+   before the preset edge.
+
 PFM and zero-current comparators
 --------------------------------
 
