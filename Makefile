@@ -31,7 +31,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+# the pending list is printed whatever the verdict
+check: test rtl
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -52,12 +52,29 @@ xupper_load 0 comp_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 xlower fb_high vref comp_lower cap_lower preset ibias_lower vin_lower vddl_ramp 0 error_amp
 xlower_compensation comp_lower cap_lower 0 compensation
 xlower_load 0 comp_lower 0 0 sg13_hv_pmos w=4u l=0.4u
+* comp on either clamp from power-up with fb 50 mV off, kicked to the other clamp for 200 ns
+vfb_ripple_lower fb_ripple_lower_source 0 pwl(0 1.25 1u 1.25 1.002u 1.15 1.2u 1.15 1.202u 1.25)
+rfb_ripple_lower fb_ripple_lower_source fb_ripple_lower 1k
+vfb_ripple_upper fb_ripple_upper_source 0 pwl(0 1.15 1u 1.15 1.002u 1.25 1.2u 1.25 1.202u 1.15)
+rfb_ripple_upper fb_ripple_upper_source fb_ripple_upper 1k
+fbias_ripple_lower vin_ramp ibias_ripple_lower vbias_ramp_sense 1
+fbias_ripple_upper vin_ramp ibias_ripple_upper vbias_ramp_sense 1
+xripple_lower fb_ripple_lower vref comp_ripple_lower cap_ripple_lower preset_off ibias_ripple_lower vin_ramp vddl_ramp 0 error_amp
+xripple_lower_compensation comp_ripple_lower cap_ripple_lower 0 compensation
+xripple_lower_load 0 comp_ripple_lower 0 0 sg13_hv_pmos w=4u l=0.4u
+xripple_upper fb_ripple_upper vref comp_ripple_upper cap_ripple_upper preset_off ibias_ripple_upper vin_ramp vddl_ramp 0 error_amp
+xripple_upper_compensation comp_ripple_upper cap_ripple_upper 0 compensation
+xripple_upper_load 0 comp_ripple_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 * cap is held at either clamp until 50 ns before the preset edge, because an .ic does not hold after the sweep
 vprecharge_upper precharge_upper 0 0.65
 vprecharge_lower precharge_lower 0 0.35
 vprecharge_gate precharge_gate 0 pwl(0 1 1.95u 1 1.951u 0)
 sprecharge_upper precharge_upper cap_upper precharge_gate 0 precharge_switch
 sprecharge_lower precharge_lower cap_lower precharge_gate 0 precharge_switch
+* the ripple instances' cap is held only until 0.5 us, well before the kick
+vprecharge_ripple_gate precharge_ripple_gate 0 pwl(0 1 0.5u 1 0.501u 0)
+sprecharge_ripple_lower precharge_lower cap_ripple_lower precharge_ripple_gate 0 precharge_switch
+sprecharge_ripple_upper precharge_upper cap_ripple_upper precharge_ripple_gate 0 precharge_switch
 .model precharge_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .control
@@ -77,7 +94,7 @@ let source_ua = i(vheld)[last] * 1e6
 let sink_ua = -i(vheld)[0] * 1e6
 print gain_db gm_us supply_ua source_ua sink_ua comp_low_v comp_high_v
 
-save vddl_ramp preset comp_upper cap_upper comp_lower cap_lower vsupply_upper#branch vsupply_lower#branch
+save vddl_ramp preset comp_upper cap_upper comp_lower cap_lower vsupply_upper#branch vsupply_lower#branch comp_ripple_lower comp_ripple_upper
 tran 1n 4u
 let edge = vecmin(time + 1 * (v(preset) lt v(vddl_ramp) / 2) + 1 * (time lt 1u))
 let final = length(time) - 1
@@ -95,6 +112,12 @@ let preset_v = v(comp_lower)[final]
 print preset_v
 let preset_v = v(cap_lower)[final]
 print preset_v
+* clamp ripple from 2.5 us, after the kick has settled
+let window = time ge 2.5u
+let clamp_ripple_mv = (vecmax(v(comp_ripple_lower) * window) - vecmin(v(comp_ripple_lower) + 1 - window)) * 1e3
+print clamp_ripple_mv
+let clamp_ripple_mv = (vecmax(v(comp_ripple_upper) * window) - vecmin(v(comp_ripple_upper) + 1 - window)) * 1e3
+print clamp_ripple_mv
 * held from 3.5 us to the end
 let held = time ge 3.5u
 let preset_supply_ua = mean(i(vsupply_upper) * held) / mean(held) * 1e6

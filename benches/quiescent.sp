@@ -3,7 +3,7 @@
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
 
-.param enable_time=200n supply_ramp=10n
+.param enable_time=1u supply_ramp=10n
 .include converter_sources.inc
 
 * output capacitor held at 3.03 V from before enable

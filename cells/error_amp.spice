@@ -66,16 +66,20 @@ xlevel_bottom level_low vss vss rppd w=0.5u l=112u b=5
 * lower clamp, PMOS pair against level_low
 * Bulks go to the tail for headroom at VIN 1.62 V and -40 C.
 xlow_tail low_tail pbias vin vin sg13_hv_pmos w=1u l=8u
-xlow_comp low_detect comp low_tail low_tail sg13_hv_pmos w=2u l=1u
-xlow_level low_load level_low low_tail low_tail sg13_hv_pmos w=2u l=1u
-xlow_load low_load low_load vss vss sg13_hv_nmos w=1u l=2u
-xlow_mirror low_detect low_load vss vss sg13_hv_nmos w=1u l=2u
-* low_detect rests at VSS above the clamp, so the pull-up leaks nothing into comp
-xlow_switch low_gate low_detect low_limit vss sg13_hv_nmos w=1u l=1u
-xlow_limit low_limit ibias vss vss sg13_hv_nmos w=1u l=4u
-xlow_diode low_gate low_gate vin vin sg13_hv_pmos w=1u l=1u
-* up to 20 uA against the 6 uA that the amplifier sinks
-xlow_pull comp low_gate vin vin sg13_hv_pmos w=20u l=1u
+xlow_comp low_mirror comp low_tail low_tail sg13_hv_pmos w=2u l=1u
+xlow_level low_dummy level_low low_tail low_tail sg13_hv_pmos w=2u l=1u
+* diode loads, the level side's only to match the drain voltages
+xlow_dummy low_dummy low_dummy vss vss sg13_hv_nmos w=1u l=2u
+xlow_diode low_mirror low_mirror vss vss sg13_hv_nmos w=1u l=2u
+* Two sinks copy the comp half against one tail's worth from VIN, so low_detect falls once comp takes half the tail.
+xlow_sink_1 low_detect low_mirror vss vss sg13_hv_nmos w=1u l=2u
+xlow_sink_2 low_detect low_mirror vss vss sg13_hv_nmos w=1u l=2u
+xlow_reference low_detect pbias vin vin sg13_hv_pmos w=1u l=8u
+* low_detect rests at VIN above the clamp, so the pull-up leaks nothing into comp
+* Miller capacitor across the inverting pull-up, because the detector and comp otherwise ring at about 6 MHz against the 2 pF at comp
+xlow_compensate comp low_detect cap_cmim w=8u l=8u
+* small, as low_detect swings to VSS and the amplifier sinks at most 7 uA
+xlow_pull comp low_detect vin vin sg13_hv_pmos w=4u l=1u
 
 * upper clamp, PMOS pair against level_high, wide for tail headroom at VIN 1.62 V and -40 C
 xhigh_tail high_tail pbias vin vin sg13_hv_pmos w=1u l=8u

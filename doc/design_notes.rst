@@ -159,6 +159,12 @@ Upper clamp oscillating at 6 MHz
    The clamp loop has two high-impedance poles, the detector output and comp. A 54 fF cap_cmim
    from comp to the detector output compensates it as a Miller capacitor.
 
+Lower clamp ringing at 6 MHz
+   The lower clamp's detector output and comp were two high-impedance poles behind a path that
+   did not invert, so comp rang by 164 mV on the clamp and a Miller capacitor had nothing to act
+   across. A current-comparator detector resting at VIN now drives the pull-up PMOS directly,
+   with 96 fF of Miller capacitance across it, for 0.1 mV of ripple.
+
 Preset bench started from 0 V
    The ``.ic`` of the preset case did not hold after the DC sweep, so the first preset figures
    were measured from an empty capacitor. Bench switches now hold cap at a clamp until 50 ns

@@ -120,7 +120,8 @@ def startup(w, logic_threshold):
 
 
 def load_steps(w, low, high):
-    """Droop and recovery after each rising load step from low to high current."""
+    """Droop below the level before each rising load step, and the time until VOUT stays within 1% of
+    the level it settles to, taken over the last 2 us before the next load change."""
     time = w["time"]
     midpoint = (low + high) / 2
     rises = crossings(time, w["i_load"], midpoint, +1)
@@ -131,12 +132,13 @@ def load_steps(w, low, high):
     for rise in rises:
         later = falls[falls > rise]
         end = later[0] if len(later) else time[-1]
-        if rise - 2e-6 < time[0]:
-            raise MeasurementError("less than 2 us before a step")
+        if rise - 2e-6 < time[0] or end - rise < 12e-6:
+            raise MeasurementError("less than 2 us before or 12 us after a step")
         before = average(time, w["vout"], rise - 2e-6, rise)
+        settled = average(time, w["vout"], end - 2e-6, end)
         during = window(time, rise, end)
         droops.append(1e3 * (before - float(w["vout"][during].min())))
-        recovery = settle_time(time[during], w["vout"][during], rise, before, 0.01 * before)
+        recovery = settle_time(time[during], w["vout"][during], rise, settled, 0.01 * settled)
         recoveries.append(1e6 * recovery)
     return {"droop_mv": droops, "recovery_us": recoveries}
 

@@ -132,6 +132,17 @@ def test_load_steps_in_both_orders(first, second):
         assert recovery == pytest.approx(expected, rel=2e-3)
 
 
+def test_recovery_is_taken_against_the_settled_level():
+    # VOUT sits 40 mV high before the step and settles at 3.0 V after it
+    time = np.linspace(0, 40e-6, 40001)
+    load = np.where(time > 10e-6, 0.025, 0.0005)
+    vout = np.where(time < 10e-6, 3.04, 3.0 - 0.06 * np.exp(-(time - 10e-6).clip(0) / 2e-6))
+    result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
+    assert result["droop_mv"] == pytest.approx([100.0], rel=1e-3)
+    # 0.06 * exp(-t / 2 us) = 0.03 at t = 2 us * ln 2
+    assert result["recovery_us"] == pytest.approx([2 * np.log(2)], rel=2e-3)
+
+
 def test_load_steps_need_a_step():
     time = np.linspace(0, 10e-6, 101)
     with pytest.raises(figures.MeasurementError):
