@@ -12,15 +12,17 @@ rcout cout_node 0 5m
 iload vout 0 30m
 
 * two tones of 5 mV below and above the expected crossover
-vinject_low vout inject_mid sin(0 5m 20k)
-vinject_high inject_mid divider_top sin(0 5m 80k)
+vinject_low vout inject_mid sin(0 5m 25k)
+vinject_high inject_mid divider_top sin(0 5m 100k)
 xdut vin_pin lx vout 0 vddl vref clk en divider_top acaboost
 
 .ic v(vout)=3.0
 .save v(vout) v(divider_top)
-.tran 10n 70u 15u uic
+.tran 10n 55u 10u uic
 
 .control
+* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
+option reltol=1e-4
 run
 set wr_singlescale
 set wr_vecnames

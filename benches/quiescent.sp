@@ -18,6 +18,8 @@ xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 .tran 10n 30u uic
 
 .control
+* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
+option reltol=1e-4
 run
 let vin = v(vin_ip)
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)

@@ -18,9 +18,11 @@ xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 .ic v(vout)=3.0
 .save v(vout) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
 + v(clk) i(vclock) i(vmeasure_load) v(xdut.n_on) v(xdut.pwm_en)
-.tran 10n 45u 25u uic
+.tran 10n 38u 20u uic
 
 .control
+* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
+option reltol=1e-4
 run
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)
 let i_vddl = -i(vvddl)

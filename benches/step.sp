@@ -6,20 +6,22 @@
 .param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
-* output capacitor and a load stepped from PFM; the second step follows 20 us of 5 mA
+* output capacitor and a load stepped from PFM; the second step follows 17 us of 5 mA
 * so that comp starts from its lower clamp
 cout vout cout_node 1u
 rcout cout_node 0 5m
 vmeasure_load vout load_node 0
-iload load_node 0 pwl(0 0.5m 12u 0.5m 12.1u 25m 27u 25m 27.1u 5m 47u 5m 47.1u 0.5m 52.5u 0.5m 52.6u 25m)
+iload load_node 0 pwl(0 0.5m 10u 0.5m 10.1u 25m 22.5u 25m 22.6u 5m 40u 5m 40.1u 0.5m 45.5u 0.5m 45.6u 25m)
 
 xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 
 .ic v(vout)=3.0
 .save v(vout) i(vmeasure_load)
-.tran 10n 67u 5u uic
+.tran 10n 58u 5u uic
 
 .control
+* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
+option reltol=1e-4
 run
 let i_load = i(vmeasure_load)
 set wr_singlescale
