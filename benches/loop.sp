@@ -21,8 +21,9 @@ xdut vin_pin lx vout 0 vddl vref clk en divider_top acaboost
 .tran 10n 55u 10u uic
 
 .control
-* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
-option reltol=1e-4
+* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
+* too small, and a tighter reltol made the co-simulation step back in time.
+option abstol=1e-10 chgtol=1e-13
 run
 set wr_singlescale
 set wr_vecnames

@@ -18,8 +18,9 @@ xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
 .tran 10n 30u uic
 
 .control
-* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
-option reltol=1e-4
+* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
+* too small, and a tighter reltol made the co-simulation step back in time.
+option abstol=1e-10 chgtol=1e-13
 run
 let vin = v(vin_ip)
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)

@@ -1,5 +1,7 @@
 * acaboost regulation at a steady load
 .param iload=0.02
+* PFM at light load pulses about every 10 us, so its window is longer
+.param stop_time={iload < 0.005 ? 80u : 38u}
 .include ../cells/acaboost.spice
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
@@ -7,34 +9,35 @@
 .param enable_time=200n supply_ramp=10n
 .include converter_sources.inc
 
-* output capacitor and load
+* output capacitor and load, metered at the IP's pin so that charge into the capacitor counts
+vmeasure_out vout_pin vout 0
 cout vout cout_node 1u
 rcout cout_node 0 5m
-vmeasure_load vout load_node 0
-iload load_node 0 {iload}
+iload vout 0 {iload}
 
-xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
+xdut vin_pin lx vout_pin 0 vddl vref clk en vout_pin acaboost
 
 .ic v(vout)=3.0
-.save v(vout) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
-+ v(clk) i(vclock) i(vmeasure_load) v(xdut.n_on) v(xdut.pwm_en)
-.tran 10n 38u 20u uic
+.save v(vout) v(vout_pin) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
++ v(clk) i(vclock) i(vmeasure_out) v(xdut.n_on) v(xdut.pwm_en)
+.tran 10n {stop_time} 20u uic
 
 .control
-* tighter than the configuration: at 5e-4 an MN turn-on at ff_hot stopped with a timestep too small
-option reltol=1e-4
+* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
+* too small, and a tighter reltol made the co-simulation step back in time.
+option abstol=1e-10 chgtol=1e-13
 run
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)
 let i_vddl = -i(vvddl)
 let i_vref = -i(vreference)
 let i_clk = -i(vclock)
-let i_load = i(vmeasure_load)
+let i_out = i(vmeasure_out)
 let vin = v(vin_ip)
 let n_on = v(xdut.n_on)
 let pwm_en = v(xdut.pwm_en)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_load n_on pwm_en
+wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_out n_on pwm_en
 .endc
 .end

@@ -203,5 +203,15 @@ Operating point of the whole converter
 
 Twice the run time from XSPICE's trtol
    ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, which doubled the
-   time points of an idle converter. The configuration sets ``xtrtol`` back to 7 and keeps
-   reltol at its default.
+   time points of an idle converter. The configuration sets ``xtrtol`` back to 7.
+
+Timestep too small at an MN turn-on
+   At ff_hot and 20 mA the regulation run stopped at 8.88 us, where MN turned on while LX rang at
+   3.1 V, with ngspice blaming node vin_ip. gmin and a larger iteration limit did not help. A
+   reltol of 1e-4 got through but made the co-simulation report time reversals, which void a
+   run, and cost 1.75 times the CPU time. The converter benches now set abstol to 1e-10 A and
+   chgtol to 1e-13 C, which got through the same edge at half the CPU time of reltol 5e-4.
+
+Light-load window too short
+   At 1 mA PFM pulses come about every 10 us, so a 16 us window held two pulses and the figure
+   could not be taken. The regulation window runs to 80 us below 5 mA.

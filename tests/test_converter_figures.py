@@ -38,7 +38,7 @@ def steady(duration=40e-6, efficiency=0.8, ripple=0.008, pwm_edges=()):
         "time": time, "vout": vout, "lx": 3.0 + 0.7 * square(time, 500e-9, 50e-9, 1.0),
         "vin": vin, "i_vin": i_vin, "vddl": np.full_like(time, 1.2), "i_vddl": np.zeros_like(time),
         "vref": np.full_like(time, 1.2), "i_vref": np.zeros_like(time), "clk": np.full_like(time, 1.2),
-        "i_clk": np.zeros_like(time), "i_load": load,
+        "i_clk": np.zeros_like(time), "i_out": load,
         "n_on": square(time, 500e-9, 150e-9, 1.2, delay=10e-9), "pwm_en": pwm,
     }
 
