@@ -210,7 +210,9 @@ Timestep too small at an MN turn-on
    3.1 V, with ngspice blaming node vin_ip. gmin and a larger iteration limit did not help. A
    reltol of 1e-4 got through but made the co-simulation report time reversals, which void a
    run, and cost 1.75 times the CPU time. The converter benches now set abstol to 1e-10 A and
-   chgtol to 1e-13 C, which got through the same edge at half the CPU time of reltol 5e-4.
+   chgtol to 1e-13 C, which got through the same edge at half the CPU time of reltol 5e-4. The
+   step bench then stopped the same way at ff_hot at 14.4 us; a voltage tolerance of 10 uV
+   (vntol) got it through at every corner, while a looser abstol or a smaller gmin did not.
 
 Light-load window too short
    At 1 mA PFM pulses come about every 10 us, so a 16 us window held two pulses and the figure

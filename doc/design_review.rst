@@ -47,7 +47,7 @@ First review
      - margin
      - 1 mV of hysteresis at fb, a MIM speed-up capacitor across the divider's upper leg, and
        PWM entry after three pulses in a row.
-     - ``regulation`` at 1 mA (mode changes)
+     - ``regulation`` at 1 mA (mode changes); two changes remain at ss_cold, listed
    * - O5
      - A single small sense FET mismatches its slice by 3.5% at 3 sigma.
      - margin
@@ -75,12 +75,12 @@ First review
        skip threshold.
      - blocks
      - comp is preset at 2.95 V for one tick, and a held tick samples the comparator again.
-     - ``startup`` (settle time and peak)
+     - ``startup`` (settle time and peak); 42.5 us at ss_cold, listed
    * - L5
      - LX overshoot in the dead time exceeds the drain rating of minimum-length devices.
      - margin
      - MN at 0.6 um and MP at 0.5 um, break-before-make from the gate voltages.
-     - ``regulation`` (LX peak)
+     - ``regulation`` and ``driver`` (LX peak); 4.23 V against the 4.0 V range, listed
    * - B1
      - A 20 kHz crossover gives about 195 mV of droop on the load step.
      - blocks
@@ -100,7 +100,7 @@ First review
      - Switch resistance and drive loss were optimistic.
      - margin
      - MN 4 mm at 0.6 um, MP 6 mm at 0.5 um, losses re-budgeted.
-     - ``regulation`` at 20 mA (efficiency) at every corner
+     - ``regulation`` at 20 mA (efficiency) at every corner; MN reads 0.85 ohm at tt, listed
    * - B5
      - A 1.5 mV cold offset on 36 mV of V_LX is 4.2% of sense error.
      - margin
@@ -146,7 +146,8 @@ Second review
        after PFM starts from the old clamp level and recovers in 13 us.
      - blocks
      - The preset switch drives the capacitor's own node as well as comp.
-     - ``step`` (second step, from 5 mA through PFM), ``error_amp`` (preset settling)
+     - ``step`` (second step, from 5 mA through PFM), ``error_amp`` (preset settling, 548 ns
+       at tt against 500, listed)
    * - R5
      - An error figure with only a maximum passes any large negative error.
      - blocks

@@ -1,8 +1,8 @@
 // Mode controller of the acaboost boost converter.
-// It divides the 32 MHz clock by 16 into the 2 MHz tick and runs one switching cycle per tick:
-// a pulse of MN ended by the current trip (after blanking) or a step count, then MP until zero
-// current or its step limit. Start-up, PWM and PFM differ only in which divider tap is read,
-// how the pulse ends and whether MP is driven; trip and zero act asynchronously on the switches.
+// It divides the 32 MHz clock by 16 into the 2 MHz tick and runs at most one switching cycle a
+// tick, an MN pulse ended by the current trip after blanking or by a step count, then MP until
+// zero current or its step limit. Start-up, PWM and PFM differ in the divider tap they read, in
+// how the pulse ends and in whether MP is driven. Trip and zero end their phases asynchronously.
 `timescale 1ns / 1ps
 
 module mode_controller (
@@ -86,12 +86,14 @@ module mode_controller (
   assign n_done = n_tripped || n_counted;
   assign p_done = p_zeroed || p_counted || (n_done && !cycle_syncs);
 
-  // switch commands; no two inputs of one gate change at the same edge in opposite ways
+  // switch commands
+  // No two inputs of one of these gates change in opposite directions at the same edge, so they
+  // cannot glitch into the co-simulation or the drivers.
   assign n_on = in_cycle && !n_done;
   assign p_on = in_cycle && n_done && !p_done && cycle_syncs;
   assign ramp_reset = !n_on;
 
-  // comparator reading at a tick; a fresh tap is not read
+  // comparator reading at a tick, none on a fresh tap
   wire reading_valid = !tap_fresh;
   wire is_above = reading_valid && above;
   wire can_start = !in_cycle && !n_done && !p_done;
@@ -211,7 +213,7 @@ module mode_controller (
         endcase
       end
 
-      // the tap follows the state; a change is not read for one tick
+      // tap follows the state and is not read for one tick after a change
       if (tap_select != tap_of(state)) begin
         tap_select <= tap_of(state);
         tap_fresh <= 1'b1;
