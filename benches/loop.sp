@@ -14,7 +14,7 @@ iload vout 0 30m
 * two tones of 5 mV below and above the expected crossover
 vinject_low vout inject_mid sin(0 5m 25k)
 vinject_high inject_mid divider_top sin(0 5m 100k)
-xdut vin_pin lx vout 0 vddl vref clk en divider_top acaboost
+xdut vin_pin lx vout 0 vddl vref clk en divider_top mode_1 mode_0 acaboost
 
 .ic v(vout)=3.0
 .save v(vout) v(divider_top)

@@ -15,11 +15,11 @@ cout vout cout_node 1u
 rcout cout_node 0 5m
 iload vout 0 {iload}
 
-xdut vin_pin lx vout_pin 0 vddl vref clk en vout_pin acaboost
+xdut vin_pin lx vout_pin 0 vddl vref clk en vout_pin mode_1 mode_0 acaboost
 
 .ic v(vout)=3.0
 .save v(vout) v(vout_pin) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
-+ v(clk) i(vclock) i(vmeasure_out) v(xdut.n_on) v(xdut.pwm_en)
++ v(clk) i(vclock) i(vmeasure_out) v(xdut.n_on) v(mode_1) v(mode_0)
 .tran 10n {stop_time} 20u uic
 
 .control
@@ -34,10 +34,9 @@ let i_clk = -i(vclock)
 let i_out = i(vmeasure_out)
 let vin = v(vin_ip)
 let n_on = v(xdut.n_on)
-let pwm_en = v(xdut.pwm_en)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_out n_on pwm_en
+wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_out n_on mode_1 mode_0
 .endc
 .end

@@ -12,7 +12,7 @@ cout vout cout_node 1u
 rcout cout_node 0 5m
 iload vout 0 5m
 
-xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
+xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 
 .save v(vout) v(en) i(vmeasure_inductor)
 .tran 10n 50u uic

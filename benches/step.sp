@@ -13,7 +13,7 @@ rcout cout_node 0 5m
 vmeasure_load vout load_node 0
 iload load_node 0 pwl(0 0.5m 10u 0.5m 10.1u 25m 22.5u 25m 22.6u 5m 40u 5m 40.1u 0.5m 45.5u 0.5m 45.6u 25m)
 
-xdut vin_pin lx vout 0 vddl vref clk en vout acaboost
+xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 
 .ic v(vout)=3.0
 .save v(vout) i(vmeasure_load)

@@ -2,7 +2,8 @@
 // It divides the 32 MHz clock by 16 into the 2 MHz tick and runs at most one switching cycle a
 // tick, an MN pulse ended by the current trip after blanking or by a step count, then MP until
 // zero current or its step limit. Start-up, PWM and PFM differ in the divider tap they read, in
-// how the pulse ends and in whether MP is driven. Trip and zero end their phases asynchronously.
+// how the pulse ends and in whether MP is driven. Trip and zero end their phases asynchronously,
+// and a held tick starts the next cycle on the first clock edge after zero.
 `timescale 1ns / 1ps
 
 module mode_controller (
@@ -16,10 +17,12 @@ module mode_controller (
     output logic       pwm_en,
     output logic       preset,
     output logic [1:0] tap_select,
-    output logic       ramp_reset
+    output logic       ramp_reset,
+    output logic [1:0] mode
 );
 
   localparam logic [1:0] TAP_FB = 2'd0, TAP_SKIP = 2'd1, TAP_START = 2'd2, TAP_SYNC = 2'd3;
+  localparam logic [1:0] MODE_OFF = 2'd0, MODE_START = 2'd1, MODE_PWM = 2'd2, MODE_PFM = 2'd3;
 
   localparam int BIAS_WAIT_STEPS = 96;
   localparam int BLANK_STEPS = 2;
@@ -27,7 +30,7 @@ module mode_controller (
   localparam int PFM_ON_STEPS = 3;
   localparam int MIN_P_STEPS = 2;
   localparam int MAX_P_STEPS = 16;
-  localparam int PFM_ENTRY_PULSES = 3;
+  localparam int PFM_ENTRY_PULSES = 4;
   localparam int PWM_EXIT_SKIPS = 6;
 
   typedef enum logic [2:0] {
@@ -61,8 +64,10 @@ module mode_controller (
   logic [1:0] pulse_run;
   logic [7:0] skip_history;
 
+  logic n_clear, p_clear, n_tripped, n_counted, p_zeroed, p_counted;
+
   // PFM idle runs only the divider, so the gated clock ticks once a tick
-  wire idle = !in_cycle && !n_done && !p_done && !tick_pending;
+  wire idle = !in_cycle && !n_clear && !p_clear && !tick_pending;
   wire clock_enable = !(state == PFM && idle && !tick_now);
   logic gated_clk;
   clock_gate gate (.clk(clk), .enable(clock_enable), .gated_clk(gated_clk));
@@ -71,20 +76,22 @@ module mode_controller (
   wire trip_kill = trip && blank_ok;
   wire zero_kill = zero && p_min_ok;
 
-  // the trip and zero flops are clocked by their own events and cleared between cycles
-  logic cycle_clear, n_tripped, n_counted, p_zeroed, p_counted;
-  wire clear_n = reset_n && !cycle_clear;
+  // The trip and zero flops are clocked by their own events. The trip flop is cleared for the
+  // clock step after a cycle starts and the zero flop one step later, so that p_on cannot
+  // glitch while a cycle follows straight on from the one before.
+  wire n_clear_n = reset_n && !n_clear;
+  wire p_clear_n = reset_n && !p_clear;
 
-  always_ff @(posedge trip_kill or negedge clear_n)
-    if (!clear_n) n_tripped <= 1'b0;
+  always_ff @(posedge trip_kill or negedge n_clear_n)
+    if (!n_clear_n) n_tripped <= 1'b0;
     else n_tripped <= 1'b1;
 
-  always_ff @(posedge zero_kill or negedge clear_n)
-    if (!clear_n) p_zeroed <= 1'b0;
+  always_ff @(posedge zero_kill or negedge p_clear_n)
+    if (!p_clear_n) p_zeroed <= 1'b0;
     else p_zeroed <= 1'b1;
 
   assign n_done = n_tripped || n_counted;
-  assign p_done = p_zeroed || p_counted || (n_done && !cycle_syncs);
+  assign p_done = p_zeroed || p_counted;
 
   // switch commands
   // No two inputs of one of these gates change in opposite directions at the same edge, so they
@@ -96,7 +103,8 @@ module mode_controller (
   // comparator reading at a tick, none on a fresh tap
   wire reading_valid = !tap_fresh;
   wire is_above = reading_valid && above;
-  wire can_start = !in_cycle && !n_done && !p_done;
+  wire cycle_over = in_cycle && n_done && p_done;
+  wire can_start = !in_cycle || cycle_over;
   wire tick_fires = (tick_now || tick_pending) && can_start;
 
   function automatic logic [1:0] tap_of(state_t s);
@@ -108,13 +116,23 @@ module mode_controller (
     endcase
   endfunction
 
+  function automatic logic [1:0] mode_of(state_t s);
+    case (s)
+      START_DIODE, START_SYNC, START_PRESET: mode_of = MODE_START;
+      PWM: mode_of = MODE_PWM;
+      PFM: mode_of = MODE_PFM;
+      default: mode_of = MODE_OFF;
+    endcase
+  endfunction
+
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
       state <= BIAS_WAIT;
       wait_count <= '0;
       step <= '0;
       in_cycle <= 1'b0;
-      cycle_clear <= 1'b1;
+      n_clear <= 1'b0;
+      p_clear <= 1'b0;
       n_counted <= 1'b0;
       p_counted <= 1'b0;
       n_done_seen <= 1'b0;
@@ -130,17 +148,18 @@ module mode_controller (
       pwm_en <= 1'b0;
       preset <= 1'b1;
       tap_select <= TAP_FB;
+      mode <= MODE_OFF;
     end else begin
-      cycle_clear <= !in_cycle;
-      if (!in_cycle) begin
-        n_counted <= 1'b0;
-        p_counted <= 1'b0;
-      end
+      n_clear <= 1'b0;
+      p_clear <= n_clear;
+      if (n_clear) p_counted <= 1'b0;
+      mode <= mode_of(state);
 
       // cycle in progress
       if (in_cycle) begin
         if (!n_done && step == (cycle_pfm ? PFM_ON_STEPS - 1 : MAX_ON_STEPS - 1)) n_counted <= 1'b1;
-        if (n_done_seen && !p_done && (!cycle_syncs || step == MAX_P_STEPS - 1)) p_counted <= 1'b1;
+        if (n_done && !cycle_syncs) p_counted <= 1'b1;
+        if (n_done_seen && !p_done && step == MAX_P_STEPS - 1) p_counted <= 1'b1;
         step <= step + 5'd1;
         if (!n_done && step == BLANK_STEPS - 1 && cycle_uses_trip) blank_ok <= 1'b1;
         if (n_done) blank_ok <= 1'b0;
@@ -149,7 +168,7 @@ module mode_controller (
           step <= '0;
           p_min_ok <= 1'b0;
         end else if (n_done_seen && step == MIN_P_STEPS - 1) p_min_ok <= cycle_syncs;
-        if (p_done) begin
+        if (cycle_over) begin
           in_cycle <= 1'b0;
           p_min_ok <= 1'b0;
           n_done_seen <= 1'b0;
@@ -175,9 +194,11 @@ module mode_controller (
         tick_pending <= 1'b0;
         tap_fresh <= 1'b0;
         case (state)
+          // A restart waits for a valid reading of fb_sync, so that an output still above 2.3 V
+          // goes straight to synchronous cycles and LX never rides on MP's body diode.
           START_DIODE:
             if (is_above) state <= START_SYNC;
-            else start_cycle(1'b1, 1'b0, 1'b0);
+            else if (reading_valid) start_cycle(1'b1, 1'b0, 1'b0);
           START_SYNC:
             if (is_above) begin
               state <= START_PRESET;
@@ -197,16 +218,20 @@ module mode_controller (
               pulse_run <= '0;
             end else if (!is_above) start_cycle(1'b1, 1'b1, 1'b0);
           end
+          // The sense path warms up from the third pulse of a run and is off again when the
+          // run ends, so PFM idles with it off.
           PFM:
-            if (!reading_valid || is_above) pulse_run <= '0;
-            else if (pulse_run == PFM_ENTRY_PULSES - 1) begin
+            if (!reading_valid || is_above) begin
+              pulse_run <= '0;
+              pwm_en <= 1'b0;
+            end else if (pulse_run == PFM_ENTRY_PULSES - 1) begin
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
               start_cycle(1'b1, 1'b1, 1'b0);
             end else begin
               pulse_run <= pulse_run + 2'd1;
-              if (pulse_run == 1) pwm_en <= 1'b1;
+              if (pulse_run == PFM_ENTRY_PULSES - 2) pwm_en <= 1'b1;
               start_cycle(1'b0, 1'b1, 1'b1);
             end
           default: ;
@@ -222,6 +247,9 @@ module mode_controller (
 
   task automatic start_cycle(input logic uses_trip, input logic syncs, input logic pfm);
     in_cycle <= 1'b1;
+    n_clear <= 1'b1;
+    n_counted <= 1'b0;
+    p_min_ok <= 1'b0;
     step <= '0;
     blank_ok <= 1'b0;
     n_done_seen <= 1'b0;

@@ -64,6 +64,66 @@ def window(time, lower, upper=None):
     return (time >= lower) & (time <= upper)
 
 
+def mode_of(w, logic_threshold):
+    """Controller mode from its two status bits: 1 start-up, 2 PWM, 3 PFM."""
+    return 2 * (w["mode_1"] > logic_threshold) + (w["mode_0"] > logic_threshold)
+
+
+def mode_changes(time, mode, start, stop, shortest=10e-9):
+    """Changes of the mode over [start, stop]. A state held for less than shortest is the two bits
+    settling a few picoseconds apart, and is not counted."""
+    inside = (time >= start) & (time <= stop)
+    t, m = time[inside], mode[inside]
+    if len(t) == 0:
+        raise MeasurementError("no samples in the mode window")
+    changes = np.nonzero(np.diff(m))[0] + 1
+    starts = np.concatenate(([t[0]], t[changes]))
+    values = np.concatenate(([m[0]], m[changes]))
+    ends = np.append(starts[1:], t[-1])
+    kept = values[(ends - starts >= shortest) | (np.arange(len(values)) == len(values) - 1)]
+    return int(np.count_nonzero(np.diff(kept)))
+
+
+def ripple(time, vout, edges):
+    """Largest peak-to-peak of VOUT within one switching period, periods from the MN edges."""
+    worst = 0.0
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time >= start) & (time <= stop)
+        period = np.concatenate(([np.interp(start, time, vout)], vout[inside], [np.interp(stop, time, vout)]))
+        worst = max(worst, float(period.max() - period.min()))
+    return worst
+
+
+def drift(time, signal, edges):
+    """Change of the signal's mean across the window, from a least-squares line through its mean
+    over each switching period, so that the ripple itself adds nothing."""
+    middles = (edges[:-1] + edges[1:]) / 2
+    means = [average(time, signal, start, stop) for start, stop in zip(edges[:-1], edges[1:])]
+    slope = np.polyfit(middles - middles[0], means, 1)[0]
+    return float(abs(slope) * (edges[-1] - edges[0]))
+
+
+def idle_current(w, edges, guard_after=1e-6, guard_before=50e-9):
+    """Mean current drawn at every supply terminal of the IP between PFM pulses, divided by VIN.
+    A gap counts from one tick after a pulse, where the controller has decided that the run has
+    ended, to just before the next pulse. None when no gap is longer than three ticks."""
+    time = w["time"]
+    power = w["vin"] * w["i_vin"] + w["vddl"] * w["i_vddl"] + w["vref"] * w["i_vref"] + w["clk"] * w["i_clk"]
+    # the output pin feeds the IP's own VOUT circuits between pulses, so that current counts too
+    power = power - w["vout"] * w["i_out"]
+    energy, charge_time, vin_time = 0.0, 0.0, 0.0
+    for previous, following in zip(edges[:-1], edges[1:]):
+        if following - previous < 1.5e-6:
+            continue
+        start, stop = previous + guard_after, following - guard_before
+        energy += average(time, power, start, stop) * (stop - start)
+        vin_time += average(time, w["vin"], start, stop) * (stop - start)
+        charge_time += stop - start
+    if charge_time == 0:
+        return None
+    return energy / (vin_time / charge_time) / charge_time
+
+
 def regulation(w, settle, logic_threshold):
     """Steady-state figures over a whole number of switching periods after settle. The output power
     is metered at the IP's pin, so energy that goes into the output capacitor while VOUT still moves
@@ -83,18 +143,20 @@ def regulation(w, settle, logic_threshold):
         raise MeasurementError("input power is not positive")
     inside = window(time, start, stop)
     vout = w["vout"][inside]
-    mode = w["pwm_en"]
-    changes = len(crossings(time[inside], mode[inside], logic_threshold, +1))
-    changes += len(crossings(time[inside], mode[inside], logic_threshold, -1))
-    return {
+    figures = {
         "vout_v": [float(vout.min()), float(vout.max())],
         "fsw_khz": (len(edges) - 1) / (stop - start) / 1e3,
         "efficiency_pct": 100 * power_out / power_in,
-        "ripple_mv": 1e3 * float(vout.max() - vout.min()),
+        "ripple_mv": 1e3 * ripple(time, w["vout"], edges),
+        "drift_mv": 1e3 * drift(time, w["vout"], edges),
         "lx_peak_v": float(w["lx"][inside].max()),
-        "mode_changes": changes,
+        "mode_changes": mode_changes(time, mode_of(w, logic_threshold), start, stop),
         "cycles": len(edges) - 1,
     }
+    idle = idle_current(w, edges)
+    if idle is not None:
+        figures["idle_ua"] = 1e6 * idle
+    return figures
 
 
 def settle_time(time, signal, start, target, tolerance):
@@ -122,8 +184,8 @@ def startup(w, logic_threshold):
 
 
 def load_steps(w, low, high):
-    """Droop below the level before each rising load step, and the time until VOUT stays within 1% of
-    the level it settles to, taken over the last 2 us before the next load change."""
+    """Droop below the level before each rising load step, and the time until VOUT stays within 1%
+    of that level, which an integrating loop returns to."""
     time = w["time"]
     midpoint = (low + high) / 2
     rises = crossings(time, w["i_load"], midpoint, +1)
@@ -137,10 +199,9 @@ def load_steps(w, low, high):
         if rise - 2e-6 < time[0] or end - rise < 12e-6:
             raise MeasurementError("less than 2 us before or 12 us after a step")
         before = average(time, w["vout"], rise - 2e-6, rise)
-        settled = average(time, w["vout"], end - 2e-6, end)
         during = window(time, rise, end)
         droops.append(1e3 * (before - float(w["vout"][during].min())))
-        recovery = settle_time(time[during], w["vout"][during], rise, settled, 0.01 * settled)
+        recovery = settle_time(time[during], w["vout"][during], rise, before, 0.01 * before)
         recoveries.append(1e6 * recovery)
     return {"droop_mv": droops, "recovery_us": recoveries}
 
@@ -158,7 +219,7 @@ def quiescent(w, settle, logic_threshold):
     cycles = len(crossings(time[inside], w["n_on"][inside], logic_threshold, +1))
     return {
         "iq_ua": 1e6 * power / vin,
-        "pwm_mode": int(w["pwm_en"][-1] > logic_threshold),
+        "pwm_mode": int(mode_of(w, logic_threshold)[-1] == 2),
         "switching_cycles": cycles,
     }
 
@@ -209,7 +270,7 @@ def report(figures):
             print(f"{name} = {item:.6g}")
 
 
-REGULATION_COLUMNS = ["vout", "lx", "vin", "i_vin", "vddl", "i_vddl", "vref", "i_vref", "clk", "i_clk", "i_out", "n_on", "pwm_en"]
+REGULATION_COLUMNS = ["vout", "lx", "vin", "i_vin", "vddl", "i_vddl", "vref", "i_vref", "clk", "i_clk", "i_out", "n_on", "mode_1", "mode_0"]
 
 
 def main(argv):
@@ -228,7 +289,7 @@ def main(argv):
     elif bench == "step":
         report(load_steps(load(path, ["vout", "i_load"]), 0.5e-3, 25e-3))
     elif bench == "quiescent":
-        report(quiescent(load(path, ["vin", "i_vin", "vout", "i_hold", "vddl", "i_vddl", "n_on", "pwm_en"]), 10e-6, logic))
+        report(quiescent(load(path, ["vin", "i_vin", "vout", "i_hold", "vddl", "i_vddl", "n_on", "mode_1", "mode_0"]), 10e-6, logic))
     elif bench == "loop":
         report(phase_margin(load(path, ["vout", "divider_top"]), [25e3, 100e3], 15e-6, [1, 4]))
     else:

@@ -31,15 +31,17 @@ def steady(duration=40e-6, efficiency=0.8, ripple=0.008, pwm_edges=()):
     load = np.full_like(time, 0.02)
     vin = np.full_like(time, 1.8)
     i_vin = np.full_like(time, 3.0 * 0.02 / 1.8 / efficiency)
-    pwm = np.full_like(time, 1.2)
+    # mode PWM is bits 1 0, PFM 1 1
+    pfm_bit = np.zeros_like(time)
     for edge in pwm_edges:
-        pwm = np.where(time >= edge, 1.2 - pwm, pwm)
+        pfm_bit = np.where(time >= edge, 1.2 - pfm_bit, pfm_bit)
     return {
         "time": time, "vout": vout, "lx": 3.0 + 0.7 * square(time, 500e-9, 50e-9, 1.0),
         "vin": vin, "i_vin": i_vin, "vddl": np.full_like(time, 1.2), "i_vddl": np.zeros_like(time),
         "vref": np.full_like(time, 1.2), "i_vref": np.zeros_like(time), "clk": np.full_like(time, 1.2),
         "i_clk": np.zeros_like(time), "i_out": load,
-        "n_on": square(time, 500e-9, 150e-9, 1.2, delay=10e-9), "pwm_en": pwm,
+        "n_on": square(time, 500e-9, 150e-9, 1.2, delay=10e-9),
+        "mode_1": np.full_like(time, 1.2), "mode_0": pfm_bit,
     }
 
 
@@ -89,6 +91,77 @@ def test_regulation_needs_cycles():
         figures.regulation(waveform, 10e-6, 0.6)
 
 
+def triangle_on_ramp(slope):
+    # VOUT falls 7 mV in the first 100 ns of each 500 ns period and climbs back, on a ramp
+    time = np.linspace(0, 40e-6, 400001)
+    phase = np.mod(time - 10e-9, 500e-9)
+    triangle = np.where(phase < 100e-9, -0.007 * phase / 100e-9, -0.007 * (500e-9 - phase) / 400e-9)
+    waveform = steady()
+    waveform["vout"] = 3.0 + triangle + slope * time
+    return waveform
+
+
+@pytest.mark.parametrize("slope", [500.0, -500.0])
+def test_ripple_is_taken_within_one_period(slope):
+    result = figures.regulation(triangle_on_ramp(slope), 10e-6, 0.6)
+    # 7 mV plus what the ramp adds over the 400 ns of climb
+    assert result["ripple_mv"] == pytest.approx(7.0 + 1e3 * abs(slope) * (400e-9 if slope > 0 else 100e-9), rel=2e-3)
+
+
+@pytest.mark.parametrize("slope", [500.0, -500.0])
+def test_drift_of_the_mean(slope):
+    result = figures.regulation(triangle_on_ramp(slope), 10e-6, 0.6)
+    # 0.5 mV/us over the 29.5 us from the first to the last edge after 10 us
+    assert result["drift_mv"] == pytest.approx(0.5 * 29.5, rel=2e-2)
+    assert figures.regulation(steady(), 10e-6, 0.6)["drift_mv"] < 0.001
+
+
+def pfm_waveform(idle_vin_current):
+    # one pulse a microsecond in runs of two, 9 us apart, with 30 mA through each pulse
+    time = np.linspace(0, 60e-6, 600001)
+    waveform = steady(duration=60e-6)
+    waveform["time"] = time
+    for name in ("vout", "vin", "vddl", "vref", "clk", "i_vddl", "i_vref", "i_clk"):
+        waveform[name] = np.resize(waveform[name], time.shape)
+    waveform["vout"] = np.full_like(time, 3.0)
+    starts = np.array([start + k * 500e-9 for start in np.arange(2e-6, 58e-6, 10e-6) for k in (0, 1)])
+    pulse = np.zeros_like(time, dtype=bool)
+    for start in starts:
+        pulse |= (time >= start) & (time < start + 200e-9)
+    waveform["n_on"] = np.where(pulse, 1.2, 0.0)
+    waveform["i_vin"] = np.where(pulse, 0.03, idle_vin_current)
+    waveform["i_vddl"] = np.full_like(time, 3e-6)
+    waveform["i_vref"] = np.zeros_like(time)
+    waveform["i_clk"] = np.zeros_like(time)
+    # 1 mA into the load and 5 uA from the pin into the IP's VOUT circuits
+    waveform["i_out"] = np.where(pulse, 0.02, -5e-6)
+    waveform["mode_1"] = np.full_like(time, 1.2)
+    waveform["mode_0"] = np.full_like(time, 1.2)
+    waveform["lx"] = np.full_like(time, 3.0)
+    return waveform
+
+
+@pytest.mark.parametrize("idle", [20e-6, 220e-6])
+def test_idle_current_between_pulses(idle):
+    result = figures.regulation(pfm_waveform(idle), 1e-6, 0.6)
+    assert result["idle_ua"] == pytest.approx(1e6 * (1.8 * idle + 1.2 * 3e-6 + 3.0 * 5e-6) / 1.8, rel=1e-3)
+    assert result["mode_changes"] == 0
+
+
+def test_no_idle_current_in_pwm():
+    assert "idle_ua" not in figures.regulation(steady(), 10e-6, 0.6)
+
+
+def test_mode_bits_changing_apart_count_once():
+    time = np.array([0, 1e-6, 1e-6 + 2e-12, 2e-6, 3e-6, 3e-6 + 5e-12, 4e-6])
+    # start-up 0 1, then PWM 1 0 with the bits 2 ps apart, then PFM 1 1
+    mode_1 = np.array([0, 0, 1.2, 1.2, 1.2, 1.2, 1.2])
+    mode_0 = np.array([1.2, 0, 0, 0, 0, 1.2, 1.2])
+    mode = figures.mode_of({"mode_1": mode_1, "mode_0": mode_0}, 0.6)
+    assert figures.mode_changes(time, mode, 0, 4e-6) == 2
+    assert figures.mode_changes(time, mode, 2e-6, 4e-6) == 1
+
+
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 50e-6, 50001)
     vout = 3.0 - 3.0 * np.exp(-(time - 1e-6).clip(0) / 5e-6)
@@ -132,15 +205,23 @@ def test_load_steps_in_both_orders(first, second):
         assert recovery == pytest.approx(expected, rel=2e-3)
 
 
-def test_recovery_is_taken_against_the_settled_level():
-    # VOUT sits 40 mV high before the step and settles at 3.0 V after it
+def test_recovery_is_taken_against_the_level_before_the_step():
+    # VOUT sits at 3.02 V before the step and creeps back towards 3.01 V after it
     time = np.linspace(0, 40e-6, 40001)
     load = np.where(time > 10e-6, 0.025, 0.0005)
-    vout = np.where(time < 10e-6, 3.04, 3.0 - 0.06 * np.exp(-(time - 10e-6).clip(0) / 2e-6))
+    vout = np.where(time < 10e-6, 3.02, 3.01 - 0.09 * np.exp(-(time - 10e-6).clip(0) / 2e-6))
     result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
     assert result["droop_mv"] == pytest.approx([100.0], rel=1e-3)
-    # 0.06 * exp(-t / 2 us) = 0.03 at t = 2 us * ln 2
-    assert result["recovery_us"] == pytest.approx([2 * np.log(2)], rel=2e-3)
+    # 0.01 + 0.09 * exp(-t / 2 us) = 0.0302 at t = 2 us * ln(0.09 / 0.0202)
+    assert result["recovery_us"] == pytest.approx([2 * np.log(0.09 / 0.0202)], rel=2e-3)
+
+
+def test_recovery_never_reached_reads_the_whole_span():
+    time = np.linspace(0, 40e-6, 40001)
+    load = np.where(time > 10e-6, 0.025, 0.0005)
+    vout = np.where(time < 10e-6, 3.04, 3.0)
+    result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
+    assert result["recovery_us"] == pytest.approx([30.0], abs=0.01)
 
 
 def test_load_steps_need_a_step():
@@ -155,7 +236,7 @@ def test_quiescent_current():
         "time": time, "vin": np.full_like(time, 1.8), "i_vin": np.full_like(time, 20e-6),
         "vout": np.full_like(time, 3.03), "i_hold": np.full_like(time, 6e-6),
         "vddl": np.full_like(time, 1.2), "i_vddl": np.full_like(time, 3e-6),
-        "n_on": np.zeros_like(time), "pwm_en": np.zeros_like(time),
+        "n_on": np.zeros_like(time), "mode_1": np.full_like(time, 1.2), "mode_0": np.full_like(time, 1.2),
     }
     result = figures.quiescent(waveform, 10e-6, 0.6)
     assert result["iq_ua"] == pytest.approx(20 + 6 * 3.03 / 1.8 + 3 * 1.2 / 1.8, rel=1e-6)
