@@ -29,7 +29,7 @@ xheld fb vref held held_cap preset_off ibias_held vin_held vddl 0 error_amp
 vheld held 0 0.45
 
 * preset from either clamp, comp and cap both at that clamp
-* These supplies ramp from 0 V, so the sweep above sees these instances unpowered and the transient needs no operating point of them.
+* These supplies ramp from 0 V, so the sweep above sees these instances unpowered and the transient starts them with uic.
 vvin_ramp vin_ramp 0 pwl(0 0 100n {vdd})
 vsupply_upper vin_ramp vin_upper 0
 vsupply_lower vin_ramp vin_lower 0
@@ -66,8 +66,9 @@ xripple_upper fb_ripple_upper vref comp_ripple_upper cap_ripple_upper preset_off
 xripple_upper_compensation comp_ripple_upper cap_ripple_upper 0 compensation
 xripple_upper_load 0 comp_ripple_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 * cap is held at either clamp until 50 ns before the preset edge, because an .ic does not hold after the sweep
-vprecharge_upper precharge_upper 0 0.65
-vprecharge_lower precharge_lower 0 0.35
+* The precharge levels ramp with the supplies, because a clamp level on an unpowered instance forward-biases its n-wells and the sweep's operating point then fails.
+vprecharge_upper precharge_upper 0 pwl(0 0 100n 0.65)
+vprecharge_lower precharge_lower 0 pwl(0 0 100n 0.35)
 vprecharge_gate precharge_gate 0 pwl(0 1 1.95u 1 1.951u 0)
 sprecharge_upper precharge_upper cap_upper precharge_gate 0 precharge_switch
 sprecharge_lower precharge_lower cap_lower precharge_gate 0 precharge_switch
@@ -95,7 +96,9 @@ let sink_ua = -i(vheld)[0] * 1e6
 print gain_db gm_us supply_ua source_ua sink_ua comp_low_v comp_high_v
 
 save vddl_ramp preset comp_upper cap_upper comp_lower cap_lower vsupply_upper#branch vsupply_lower#branch comp_ripple_lower comp_ripple_upper
-tran 1n 4u
+* The swept instances are switched off and the transient starts from zero, so it needs no operating point of an open-loop amplifier.
+alter vvin dc=0
+tran 1n 4u 0 1n uic
 let edge = vecmin(time + 1 * (v(preset) lt v(vddl_ramp) / 2) + 1 * (time lt 1u))
 let final = length(time) - 1
 let error_upper = abs(v(comp_upper) - v(comp_upper)[final]) + abs(v(cap_upper) - v(cap_upper)[final])

@@ -11,19 +11,17 @@ cout vout cout_node 1u
 rcout cout_node 0 5m
 iload vout 0 30m
 
-* two tones of 5 mV below and above the expected crossover
-vinject_low vout inject_mid sin(0 5m 25k)
-vinject_high inject_mid divider_top sin(0 5m 100k)
+* two tones of 5 mV below and above the expected crossover, one and three periods in 25 us
+vinject_low vout inject_mid sin(0 5m 40k)
+vinject_high inject_mid divider_top sin(0 5m 120k)
 xdut vin_pin lx vout 0 vddl vref clk en divider_top mode_1 mode_0 acaboost
 
+* The window opens at 26 us, once the overshoot that start-up leaves behind the preset has settled.
 .ic v(vout)=3.0
 .save v(vout) v(divider_top)
-.tran 10n 55u 10u uic
+.tran 10n 51.1u 25u uic
 
 .control
-* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
-* too small, and a tighter reltol made the co-simulation step back in time.
-option abstol=1e-10 chgtol=1e-13
 run
 set wr_singlescale
 set wr_vecnames

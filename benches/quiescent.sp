@@ -18,9 +18,6 @@ xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 .tran 10n 30u uic
 
 .control
-* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
-* too small, and a tighter reltol made the co-simulation step back in time.
-option abstol=1e-10 chgtol=1e-13
 run
 let vin = v(vin_ip)
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)

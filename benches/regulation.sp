@@ -1,7 +1,7 @@
 * acaboost regulation at a steady load
 .param iload=0.02
-* PFM at light load pulses about every 10 us, so its window is longer
-.param stop_time={iload < 0.005 ? 80u : 38u}
+* PFM at light load bursts about every 9 us, so its window is longer
+.param stop_time={iload < 0.005 ? 62u : 46u}
 .include ../cells/acaboost.spice
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
@@ -17,15 +17,13 @@ iload vout 0 {iload}
 
 xdut vin_pin lx vout_pin 0 vddl vref clk en vout_pin mode_1 mode_0 acaboost
 
-.ic v(vout)=3.0
+* starts above fb_start so that the bias wait ends in PFM and PWM begins from the preset
+.ic v(vout)=3.03
 .save v(vout) v(vout_pin) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
 + v(clk) i(vclock) i(vmeasure_out) v(xdut.n_on) v(mode_1) v(mode_0)
-.tran 10n {stop_time} 20u uic
+.tran 10n {stop_time} 33u uic
 
 .control
-* Looser current tolerances than the defaults: with them an MN turn-on at ff_hot stopped with a timestep
-* too small, and a tighter reltol made the co-simulation step back in time.
-option abstol=1e-10 chgtol=1e-13
 run
 let i_vin = i(vmeasure_vin) + i(vmeasure_inductor)
 let i_vddl = -i(vvddl)

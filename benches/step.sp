@@ -20,9 +20,6 @@ xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 .tran 10n 58u 5u uic
 
 .control
-* Looser current and voltage tolerances than the defaults: with them an MN turn-on at ff_hot stopped with
-* a timestep too small, and a tighter reltol made the co-simulation step back in time.
-option abstol=1e-10 chgtol=1e-13 vntol=1e-5
 run
 let i_load = i(vmeasure_load)
 set wr_singlescale

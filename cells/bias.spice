@@ -19,8 +19,8 @@ xload_ref load load vin vin sg13_hv_pmos w=1u l=2u
 xload_fb gate load vin vin sg13_hv_pmos w=1u l=2u
 * tail about 0.5 uA
 xtail tail nbias vss vss sg13_hv_nmos w=1u l=4u
-* dominant pole of the loop, 1.8 pF
-xcomp gate_zero vss cap_cmim w=35u l=35u
+* dominant pole of the loop, 3 pF for 45 degrees at ff_hot
+xcomp gate_zero vss cap_cmim w=45u l=45u
 * zero near the pole of the resistor node, 31 kohm
 xzero gate gate_zero vss rppd w=0.5u l=60u
 

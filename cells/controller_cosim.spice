@@ -10,7 +10,7 @@ aadc [clk_buffered en_buffered trip zero above] [d_clk d_en d_trip d_zero d_abov
 .model logic_in adc_bridge in_low=0.54 in_high=0.54 rise_delay=10p fall_delay=10p
 
 acontroller [d_clk d_en d_trip d_zero d_above] [d_n_on d_p_on d_pwm_en d_preset d_tap_1 d_tap_0 d_ramp_reset d_mode_1 d_mode_0] mode_controller_model
-.model mode_controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_controller.vvp"] delay=10p
+.model mode_controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_controller.vvp"] delay=100p
 
 * bridges out of the logic
 adac [d_n_on d_p_on d_pwm_en d_preset d_tap_1 d_tap_0 d_ramp_reset d_mode_1 d_mode_0] [q_n_on q_p_on q_pwm_en q_preset q_tap_1 q_tap_0 q_ramp_reset q_mode_1 q_mode_0] logic_out

@@ -76,8 +76,8 @@ xlow_sink_1 low_detect low_mirror vss vss sg13_hv_nmos w=1u l=2u
 xlow_sink_2 low_detect low_mirror vss vss sg13_hv_nmos w=1u l=2u
 xlow_reference low_detect pbias vin vin sg13_hv_pmos w=1u l=8u
 * low_detect rests at VIN above the clamp, so the pull-up leaks nothing into comp
-* Miller capacitor across the inverting pull-up, because the detector and comp otherwise ring at about 6 MHz against the 2 pF at comp
-xlow_compensate comp low_detect cap_cmim w=8u l=8u
+* Miller capacitor across the inverting pull-up, because the detector and comp otherwise ring against the compensation at comp
+xlow_compensate comp low_detect cap_cmim w=16u l=16u
 * small, as low_detect swings to VSS and the amplifier sinks at most 7 uA
 xlow_pull comp low_detect vin vin sg13_hv_pmos w=4u l=1u
 
@@ -88,8 +88,8 @@ xhigh_level high_detect level_high high_tail high_tail sg13_hv_pmos w=8u l=1u
 xhigh_load high_load high_load vss vss sg13_hv_nmos w=1u l=2u
 xhigh_mirror high_detect high_load vss vss sg13_hv_nmos w=1u l=2u
 * high_detect rests at VSS below the clamp, so the pull-down leaks nothing from comp
-* Miller capacitor across the pull-down, because without it the clamp rings at about 6 MHz against the 2 pF at comp
-xhigh_compensate comp high_detect cap_cmim w=6u l=6u
+* Miller capacitor across the pull-down, sized with the lower clamp's for under 10% of swing back after a step
+xhigh_compensate comp high_detect cap_cmim w=14u l=14u
 xhigh_pull comp high_detect vss vss sg13_hv_nmos w=2u l=2u
 
 * preset to VIN level
@@ -113,12 +113,14 @@ xpreset_level lower level_preset preset_tail preset_tail sg13_hv_pmos w=6u l=2u
 xraise_sink raise ibias vss vss sg13_hv_nmos w=1.05u l=4u
 xlower_sink lower ibias vss vss sg13_hv_nmos w=1.05u l=4u
 
-* class AB drive into cap, each side off at rest and strong once its detector trips
-* Driving cap rather than comp keeps the bypass switch out of the loop, as its kilohms would delay the 250 pF.
-xpull cap lower vss vss sg13_hv_nmos w=10u l=0.45u
+* class AB drive into cap, each side off at rest
+* Driving cap rather than comp keeps the bypass switch out of the loop, as its kilohms would delay the 240 pF.
+* Each side gives only about 100 uA, because a stronger drive carries cap some 70 mV past the level
+* before its detector turns it off, and the swing back then takes over 500 ns.
+xpull cap lower vss vss sg13_hv_nmos w=3u l=0.45u
 xraise_drive raise_mirror raise vss vss sg13_hv_nmos w=2u l=0.45u
 xraise_diode raise_mirror raise_mirror vin vin sg13_hv_pmos w=2u l=0.4u
-xpush cap raise_mirror vin vin sg13_hv_pmos w=10u l=0.4u
-* shorts the 80 kohm so the integrating capacitor follows comp
+xpush cap raise_mirror vin vin sg13_hv_pmos w=3u l=0.4u
+* shorts the zero resistor so the integrating capacitor follows comp
 xbypass comp preset_vin cap vss sg13_hv_nmos w=20u l=0.45u
 .ends error_amp

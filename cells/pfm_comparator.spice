@@ -57,18 +57,20 @@ xpass_sync_n tap sync_on fb_sync vss sg13_hv_nmos w=0.3u l=0.45u
 
 * bias, 1 uA in
 xbias_diode ibias ibias vss vss sg13_hv_nmos w=2u l=2u ng=2
-* tail 2 uA, wide for a low saturation voltage under the 1.2 V inputs
-xtail tail ibias vss vss sg13_hv_nmos w=4u l=2u ng=4
+* tail 3 uA, wide for a low saturation voltage under the 1.2 V inputs
+xtail tail ibias vss vss sg13_hv_nmos w=6u l=2u ng=6
 
-* NMOS input pair at 1.2 V
-xinput_ref mirror vref tail vss sg13_hv_nmos w=4u l=1u ng=2
-xinput_tap first tap tail vss sg13_hv_nmos w=4u l=1u ng=2
+* NMOS input pair at 1.2 V, 16 um2 each for 2.5 mV of pair offset at one sigma
+* A larger pair slows the falling edge past 400 ns at ff_hot.
+xinput_ref mirror vref tail vss sg13_hv_nmos w=8u l=2u ng=2
+xinput_tap first tap tail vss sg13_hv_nmos w=8u l=2u ng=2
 
-* Mirror load 0.5% short on the output side, with a long device of 1% switched in
-* while the output is low, for about 1 mV of hysteresis centred on zero.
-xload_ref mirror mirror vin vin sg13_hv_pmos w=6u l=1u ng=3
-xload_tap first mirror vin vin sg13_hv_pmos w=5.968u l=1u ng=3
-xhysteresis hysteresis_drain mirror vin vin sg13_hv_pmos w=0.3u l=4.7u
+* Mirror load 0.2% short on the output side, with a long device of 1.5% switched in
+* while the output is low, for about 0.9 mV of static hysteresis at fb centred near zero.
+* loads 24 um2 each for matching
+xload_ref mirror mirror vin vin sg13_hv_pmos w=12u l=2u ng=6
+xload_tap first mirror vin vin sg13_hv_pmos w=11.98u l=2u ng=6
+xhysteresis hysteresis_drain mirror vin vin sg13_hv_pmos w=1u l=11u
 xhysteresis_switch first output_high hysteresis_drain vin sg13_hv_pmos w=0.3u l=0.4u
 
 * second stage at the load's current density, so the pair balances at its trip

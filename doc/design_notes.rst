@@ -216,4 +216,76 @@ Timestep too small at an MN turn-on
 
 Light-load window too short
    At 1 mA PFM pulses come about every 10 us, so a 16 us window held two pulses and the figure
-   could not be taken. The regulation window runs to 80 us below 5 mA.
+   could not be taken. The regulation window opens 34 us after the start and is 28 us long below 5 mA.
+
+Sense path left on in PFM
+   pwm_en rose on the second pulse of a PFM run and fell only when PWM was entered and left, so
+   the sense path, ramp and PWM comparator drew about 200 uA from VIN between PFM pulses (222 uA
+   at tt and 1 mA). pwm_en now rises at the third pulse of a run and falls at the first tick of
+   the run without a pulse, so PFM idles with it low.
+
+Mode changes counted on pwm_en
+   The benches counted edges of pwm_en, which is also the sense enable and moves inside PFM runs.
+   The controller now drives its state onto two status pins (mode_1, mode_0: off, start-up, PWM,
+   PFM), and the benches count changes of that code. PWM is entered after four PFM pulses in a
+   row, two more than a run at 1 mA and ss_cold.
+
+Lost ticks at 30 mA
+   The flops that end a cycle were cleared two clock edges after zero, so a cycle longer than 14
+   steps lost the next tick, and at ss_cold and 30 mA every cycle took 18 steps (1778 kHz). A held
+   tick now fires on the first edge after zero. The trip flop is cleared for the step after a
+   cycle starts and the zero flop one step later.
+
+Hunting after PWM entry at 20 mA
+   Started from PFM at ff_hot and 20 mA, PWM began at the 125 mA preset, which carries 34 mA at
+   VIN 1.98 V. VOUT passed the skip tap within a few ticks, six of eight ticks skipped and the
+   controller went back to PFM, for 822 kHz, 69 mV of ripple and two mode changes in 12 us. PWM
+   is now held for 24 ticks after entry, about one time constant of the voltage loop, while comp
+   comes down from the preset.
+
+Slow start-up at ss_cold
+   At ss_cold and 5 mA the diode phase took VOUT from 0.6 to 2.3 V in about 23 us at a 218 mA
+   trip, and the synchronous phase waited for zero or MP's 16-step cap every cycle, for a mean
+   inductor current of 74 to 115 mA and 15 us from 2.3 to 2.94 V, 41.8 us in all. The
+   synchronous phase of start-up now runs in continuous conduction: a tick ends MP once it has
+   been on for two steps and starts the next pulse. The mean current rose to about 140 mA and
+   the phase to about 10 us.
+
+A restart through the diode phase
+   A restart with EN low for 4 us at 20 mA went through start_diode at 250 mA with LX at
+   4.47 V. start_diode now waits for one valid reading of the fb_sync tap, so an output still
+   above 2.3 V goes straight to start_sync.
+
+Slow tail of the voltage loop
+   The integrator zero sat near 8 kHz under the crossover, and VOUT's mean drifted 10 mV across
+   the regulation window at tt. The loop bench at tt then gave more than 100 kHz of crossover
+   with 120 kohm, which agrees with the DCM control-to-output gain of 0.29 A/V. The earlier 34 kHz
+   figure with 80 kohm was not analysed further. The network is now
+   38 kohm, 240 pF and 7 pF, for a zero near 17 kHz.
+
+Loop bench read a decaying start
+   Started at 3.0 V, the converter passed through the current-limit pulses of start-up and came
+   out of the preset 36 mV high, and the tail leaked into both tones (gains 0.61 and 0.53 at 35
+   and 105 kHz). Started at 3.05 V, the run held PWM on skipped ticks for its first 12 us and the
+   tones read the same. The loop bench now opens its window at 26 us and injects at 40 and
+   120 kHz, one and three periods in 25 us.
+
+Timestep too small at MN's hard turn-on
+   The kit gives each HV MOS instance one bulk resistance of 0.002 ohm m times ng/w, whatever its
+   finger count, so MN as one 1936-finger instance had about 1 kohm behind 4 pF of drain
+   junction. When MN pulled LX down from 3.4 V in 0.4 ns, its inner bulk node swung to -0.86 V
+   and the transient stopped with a timestep too small (loop bench at tt). MN is now 16
+   instances of 121 fingers, as it will be drawn between substrate ties. The zero-current
+   comparator's LX devices stopped the start-up bench the same way while LX sat a diode above
+   VOUT, and are split the same way.
+
+Time reversal in the co-simulation
+   d_cosim cannot undo a step. When the controller's output changes inside an accepted step, it
+   asks ngspice for a breakpoint a third of its delay after that change, and with a 10 ps delay
+   ngspice's breakpoint spacing landed 4 ps before it, so Icarus saw time run backwards (loop
+   bench at tt, 10.78 us). The model's delay is now 100 ps.
+
+One tolerance set
+   The converter decks each set their own current, charge and voltage tolerances. They now come
+   from the configuration for every bench: reltol 5e-4, abstol 1e-10 A, chgtol 1e-13 C and vntol
+   10 uV.

@@ -24,7 +24,8 @@ module mode_controller (
   localparam logic [1:0] TAP_FB = 2'd0, TAP_SKIP = 2'd1, TAP_START = 2'd2, TAP_SYNC = 2'd3;
   localparam logic [1:0] MODE_OFF = 2'd0, MODE_START = 2'd1, MODE_PWM = 2'd2, MODE_PFM = 2'd3;
 
-  localparam int BIAS_WAIT_STEPS = 96;
+  // bias settles in 1.8 us at ss_cold
+  localparam int BIAS_WAIT_STEPS = 72;
   localparam int BLANK_STEPS = 2;
   localparam int MAX_ON_STEPS = 14;
   localparam int PFM_ON_STEPS = 3;
@@ -32,6 +33,7 @@ module mode_controller (
   localparam int MAX_P_STEPS = 16;
   localparam int PFM_ENTRY_PULSES = 4;
   localparam int PWM_EXIT_SKIPS = 6;
+  localparam int PWM_HOLD_TICKS = 24;
 
   typedef enum logic [2:0] {
     BIAS_WAIT,
@@ -63,6 +65,7 @@ module mode_controller (
   logic tick_pending, tap_fresh, cycle_uses_trip, cycle_syncs, cycle_pfm;
   logic [1:0] pulse_run;
   logic [7:0] skip_history;
+  logic [4:0] pwm_hold;
 
   logic n_clear, p_clear, n_tripped, n_counted, p_zeroed, p_counted;
 
@@ -104,7 +107,10 @@ module mode_controller (
   wire reading_valid = !tap_fresh;
   wire is_above = reading_valid && above;
   wire cycle_over = in_cycle && n_done && p_done;
-  wire can_start = !in_cycle || cycle_over;
+  // Start-up's synchronous phase runs in continuous conduction, so a tick may end MP once it
+  // has been on for its minimum.
+  wire sync_restart = (state == START_SYNC) && in_cycle && p_min_ok && !p_done;
+  wire can_start = !in_cycle || cycle_over || sync_restart;
   wire tick_fires = (tick_now || tick_pending) && can_start;
 
   function automatic logic [1:0] tap_of(state_t s);
@@ -145,6 +151,7 @@ module mode_controller (
       cycle_pfm <= 1'b0;
       pulse_run <= '0;
       skip_history <= '0;
+      pwm_hold <= '0;
       pwm_en <= 1'b0;
       preset <= 1'b1;
       tap_select <= TAP_FB;
@@ -208,10 +215,15 @@ module mode_controller (
             state <= PWM;
             preset <= 1'b0;
             skip_history <= '0;
+            pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
           end
+          // PWM is held for 24 ticks after entry, about one time constant of the voltage loop,
+          // because comp leaves the preset above the level of a light load and the first ticks
+          // skip while the loop pulls it down.
           PWM: begin
             skip_history <= {skip_history[6:0], is_above};
-            if (is_above && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
+            if (pwm_hold != 0) pwm_hold <= pwm_hold - 5'd1;
+            if (is_above && pwm_hold == 0 && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
               state <= PFM;
               pwm_en <= 1'b0;
               preset <= 1'b1;
@@ -228,6 +240,7 @@ module mode_controller (
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
+              pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
               start_cycle(1'b1, 1'b1, 1'b0);
             end else begin
               pulse_run <= pulse_run + 2'd1;

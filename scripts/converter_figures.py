@@ -283,7 +283,7 @@ def main(argv):
     logic = float(os.environ["SIGNOFF_VLOGIC"]) / 2
     path = os.path.join(folder, f"{bench}.dat")
     if bench == "regulation":
-        report(regulation(load(path, REGULATION_COLUMNS), 22e-6, logic))
+        report(regulation(load(path, REGULATION_COLUMNS), 34e-6, logic))
     elif bench == "startup":
         report(startup(load(path, ["vout", "en"]), logic))
     elif bench == "step":
@@ -291,7 +291,7 @@ def main(argv):
     elif bench == "quiescent":
         report(quiescent(load(path, ["vin", "i_vin", "vout", "i_hold", "vddl", "i_vddl", "n_on", "mode_1", "mode_0"]), 10e-6, logic))
     elif bench == "loop":
-        report(phase_margin(load(path, ["vout", "divider_top"]), [25e3, 100e3], 15e-6, [1, 4]))
+        report(phase_margin(load(path, ["vout", "divider_top"]), [40e3, 120e3], 26e-6, [1, 3]))
     else:
         raise MeasurementError(f"unknown bench {bench}")
 
