@@ -15,6 +15,10 @@
 .param first = 100n
 .param second = 600n
 .param third = {second+ton+toff}
+* a synchronous cycle at the 250 mA current limit
+.param fourth = 3u
+.param ton_limit = {365n*1.8/vdd}
+.param toff_limit = {0.9*ton_limit*vdd/(vout_hold-vdd)}
 
 * supplies
 vin_source vin_supply 0 {vdd}
@@ -41,10 +45,13 @@ rinductor inductor_mid lx 1.38
 * controller outputs; the third cycle starts as MP is released, to test break-before-make
 vn_on n_on_source 0 pwl(0 0 {first} 0 {first+edge} {vlogic} {first+ton} {vlogic} {first+ton+edge} 0
 + {second} 0 {second+edge} {vlogic} {second+ton} {vlogic} {second+ton+edge} 0
-+ {third} 0 {third+edge} {vlogic} {third+ton} {vlogic} {third+ton+edge} 0)
++ {third} 0 {third+edge} {vlogic} {third+ton} {vlogic} {third+ton+edge} 0
++ {fourth} 0 {fourth+edge} {vlogic} {fourth+ton_limit} {vlogic} {fourth+ton_limit+edge} 0)
 vp_on p_on_source 0 pwl(0 0 {first+ton} 0 {first+ton+edge} {vlogic} {first+ton+toff} {vlogic} {first+ton+toff+edge} 0
 + {second+ton} 0 {second+ton+edge} {vlogic} {third} {vlogic} {third+edge} 0
-+ {third+ton} 0 {third+ton+edge} {vlogic} {third+ton+toff} {vlogic} {third+ton+toff+edge} 0)
++ {third+ton} 0 {third+ton+edge} {vlogic} {third+ton+toff} {vlogic} {third+ton+toff+edge} 0
++ {fourth+ton_limit} 0 {fourth+ton_limit+edge} {vlogic} {fourth+ton_limit+toff_limit} {vlogic}
++ {fourth+ton_limit+toff_limit+edge} 0)
 rn_on n_on_source n_on_logic 50
 rp_on p_on_source p_on_logic 50
 xbuffer_n n_on n_on_logic vddl 0 sg13g2_buf_2
@@ -69,7 +76,7 @@ cwire_p gate_p 0 0.5p
 
 .control
 save v(vin_drive) v(vddl) v(vout_drive) v(lx) v(vout) v(gate_n) v(gate_p) v(n_on) v(p_on) v(n_on_high) v(p_on_high) i(vinductor) i(vdriver_source) i(vdriver_p_source)
-tran 20p 3u
+tran 20p 3.6u
 
 * bench levels, since .param values are not vectors here
 meas tran vin_level find v(vin_drive) at=50n
@@ -121,8 +128,11 @@ meas tran vout_p100 find v(vout) at=t_p100
 let ron_n_ohm = lx_n100/0.1
 let ron_p_ohm = (lx_p100-vout_p100)/0.1
 
+* LX peak over every cycle, the last at the current limit
 meas tran lx_max max v(lx)
+meas tran limit_peak max i(vinductor) from=3u to=3.6u
 let lx_peak_v = lx_max
+let limit_peak_ma = limit_peak*1e3
 
 * drive energy of one cycle, both edges of both switches
 let window_end = gp_r90 + 0.2e-9
@@ -131,13 +141,18 @@ meas tran drive_vout integ i(vdriver_p_source) from=590n to=$&window_end
 let drive_mw = abs(drive_vin*vin_level + drive_vout*vout_level)*2e6*1e3
 
 * idle, both switches off
-meas tran idle_vin avg i(vdriver_source) from=2u to=3u
-meas tran idle_vout avg i(vdriver_p_source) from=2u to=3u
+* LX still rings on the inductor and its capacitance, and its edges couple into both
+* drivers. The window runs between two rising crossings of VIN, seven periods apart,
+* so that the coupled charge cancels and only the static current is left.
+meas tran idle_from when v(lx)=vin_level rise=1 td=1.8u
+meas tran idle_to when v(lx)=vin_level rise=8 td=1.8u
+meas tran idle_vin avg i(vdriver_source) from=$&idle_from to=$&idle_to
+meas tran idle_vout avg i(vdriver_p_source) from=$&idle_from to=$&idle_to
 let idle_ua = abs(idle_vin)*1e6
 let idle_vout_ua = abs(idle_vout)*1e6
 
 print gate_n_rise_ns gate_n_fall_ns gate_p_rise_ns gate_p_fall_ns
 print dead_on_ns dead_off_ns ls_n_delay_ns ls_p_delay_ns
-print ron_n_ohm ron_p_ohm lx_peak_v drive_mw idle_ua idle_vout_ua
+print ron_n_ohm ron_p_ohm lx_peak_v limit_peak_ma drive_mw idle_ua idle_vout_ua
 .endc
 .end

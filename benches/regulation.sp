@@ -30,11 +30,12 @@ let i_vddl = -i(vvddl)
 let i_vref = -i(vreference)
 let i_clk = -i(vclock)
 let i_out = i(vmeasure_out)
+let i_inductor = i(vmeasure_inductor)
 let vin = v(vin_ip)
 let n_on = v(xdut.n_on)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_out n_on mode_1 mode_0
+wrdata regulation.dat vout lx vin i_vin vddl i_vddl vref i_vref clk i_clk i_out i_inductor n_on mode_1 mode_0
 .endc
 .end

@@ -8,9 +8,9 @@
 .include ../cells/pwm_comparator.spice
 
 * PFM pulse with the sense path off, a second one as pwm_en rises, then the judged pulse one tick later
-.param tpfm = 300n
-.param tenable = 800n
-.param ton = 1300n
+.param tpfm = 100n
+.param tenable = 600n
+.param ton = 1100n
 .param tpfm_width = 93.75n
 .param tpwm_width = 150n
 
@@ -42,7 +42,7 @@ rgate_source gate_drive gate 2
 * Inductor current, in the diode of MP while MN is off, rising at VIN/L in the judged
 * pulse to 100 mA and held there. It starts from zero, because a current forced
 * into LX at the operating point fails to converge with some mismatch draws.
-iinductor vin lx pwl(0 0 100n {istart} {ton} {istart} {ton+30n} 100m 1 100m)
+iinductor vin lx pwl(0 0 50n {istart} {ton} {istart} {ton+30n} 100m 1 100m)
 clx_wire lx 0 1p
 
 * power stage, MP held off so its body diode clamps LX one junction above VOUT
@@ -77,23 +77,33 @@ vcomp_source comp_drive 0 0.65
 rcomp_source comp_drive comp 10k
 ccomp comp 0 1p
 
+* The disabled core leaves its amplifier nodes on leakage alone, and with some
+* mismatch draws every stepping method fails without these starting guesses.
+* Every node also gets 1 pS to ground, because at ss_cold those nodes otherwise leave
+* one operating point in three to the transient fallback. It draws 2 pA a node.
+.option rshunt=1e12
+.nodeset v(xsense.tail)=0.4 v(xsense.fold_lx)=0.2 v(xsense.fold_drain)=0.2
++ v(xsense.mirror)={vdd-0.6} v(xsense.bias_p)={vdd} v(xsense.sink_bias)=0
++ v(xsense.cascode_bias)=0 v(xsense.drive)=0 v(xsense.sense_drain)=0 v(xsense.lx_sample)=0
++ v(xsense.enable_vin)=0 v(xsense.disable_vin)={vdd} v(xsense.enable_off)={vlogic}
+
 .control
 save i(vmeas_main) i(vmeas_slice) i(vmeas_sense) i(vmeas_vin) v(vsense)
-tran 0.1n 1500n
+tran 0.1n 1230n
 * uniform 0.1 ns steps, so a time is an index
 linearize
 let switch_current = i(vmeas_main) + i(vmeas_slice)
 let ratio = 500 * i(vmeas_sense) / switch_current
 let vin_current = i(vmeas_vin)
 * sense path off, then enabled with MN off
-let sense_off_ua = mean(vin_current[5500,7900]) * 1e6
-let sense_idle_ua = mean(vin_current[10500,12900]) * 1e6
-let switch_ma = switch_current[13300] * 1e3
+let sense_off_ua = mean(vin_current[3500,5900]) * 1e6
+let sense_idle_ua = mean(vin_current[8500,10900]) * 1e6
+let switch_ma = switch_current[11300] * 1e3
 * end of the 62.5 ns blank
-let vsense_blank_v = v(vsense)[13645]
-let ratio_error_pct = abs(ratio[13300] - 1) * 100
+let vsense_blank_v = v(vsense)[11645]
+let ratio_error_pct = abs(ratio[11300] - 1) * 100
 print ratio_error_pct
-let ratio_error_pct = abs(ratio[14200] - 1) * 100
+let ratio_error_pct = abs(ratio[12200] - 1) * 100
 print ratio_error_pct
 print vsense_blank_v
 print switch_ma

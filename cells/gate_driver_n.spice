@@ -21,7 +21,6 @@ xp_stage2 stage2 stage1 vin vin sg13_hv_pmos w=50u l=0.4u ng=10
 xn_stage2 stage2 stage1 vss vss sg13_hv_nmos w=25u l=0.45u ng=5
 * MN gate is about 20 pF, to be charged from 1.62 V in under 3 ns
 xp_stage3 gate stage2 vin vin sg13_hv_pmos w=300u l=0.4u ng=60
-* The pull-down is kept weak so that LX rises in about 1 ns. A faster
-* turn-off drives LX 0.5 V past the body-diode level of MP.
-xn_stage3 gate stage2 vss vss sg13_hv_nmos w=70u l=0.45u ng=14
+* fast turn-off, since the LX capacitor in power_pmos sets the LX slew
+xn_stage3 gate stage2 vss vss sg13_hv_nmos w=150u l=0.45u ng=30
 .ends gate_driver_n

@@ -4,7 +4,7 @@
 * MN replica, so the threshold tracks MN's own Vth
 xn_replica mn_off gate_n vss vss sg13_hv_nmos w=1u l=0.6u
 * weak load, draws current only while MN conducts
-xp_replica_load mn_off vss vout vout sg13_hv_pmos w=0.3u l=3u
+xp_replica_load mn_off vss vout vout sg13_hv_pmos w=0.3u l=2.2u
 
 * in and MN off
 xp_nand_in start_low in vout vout sg13_hv_pmos w=2u l=0.4u

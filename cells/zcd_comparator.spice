@@ -23,9 +23,7 @@ xcascode_hold cascode vout cap_cmim w=15u l=15u
 * trips near 2 mA after its delay. The resistor's part is flat in temperature
 * and the ratio's grows with it, which together hold the trip current across corners.
 xoffset lx sense_source vss rppd w=4u l=3.3u
-* Sense device in 48 instances and its cascode in 4, each 10 um between ties, because the kit gives
-* every instance one bulk resistance whatever its fingers, and one wide device then hides its n-well
-* capacitance behind about 1 kohm, which stalls the converter's transient when MN pulls LX down.
+* sense device in 48 instances and its cascode in 4, each 10 um between ties
 xsense_1 sense_drain gate sense_source vout sg13_hv_pmos w=10u l=1u ng=5
 xsense_2 sense_drain gate sense_source vout sg13_hv_pmos w=10u l=1u ng=5
 xsense_3 sense_drain gate sense_source vout sg13_hv_pmos w=10u l=1u ng=5
@@ -86,6 +84,10 @@ xsense_degenerate sense_sink_source vss vss rppd w=2u l=67.7u b=0
 * sense node within a threshold of ground, so it needs only a short swing to trip.
 * The excess comes from LX and only flows while LX is above VOUT.
 xclamp sense sense vss vss sg13_hv_nmos w=1u l=0.45u
+* In start-up's diode phase LX sits 1.3 V above VOUT and the LX leg passes about 6 mA, which
+* takes the sense node to 2.7 V. 30 fF on it keeps the converter's transient from stalling
+* there, for about 0.6 ns of delay.
+xsense_hold sense vss cap_cmim w=4.5u l=4.5u
 
 * current comparator, the mirrored excess against a fixed pull-up of a few uA
 * pull-up current flows only while the sense node is high

@@ -153,3 +153,122 @@ Second review
      - blocks
      - Both error figures are magnitudes, taken for each sample before the worst is picked.
      - ``sense``; the model's agreement is open until the model is built
+
+Review of the first converter
+-----------------------------
+
+The first converter's netlists and waveforms were read against the specification, which gave
+the ten cases below. Figures of the runs that cover them are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - W1
+     - pwm_en rose on the second pulse of a PFM run and fell only when PWM was entered and
+       left, so the sense path drew about 200 uA between PFM pulses (222 uA at tt and 1 mA).
+     - blocks
+     - pwm_en rises at the third pulse of a PFM run and falls at the first tick without a
+       pulse, so PFM idles with it low.
+     - ``regulation`` at 1 mA, row pfm_idle_current (at most 50 uA) at every corner
+   * - W2
+     - Mode changes were counted on pwm_en, and the 1 mA window at ss_cold opened inside the
+       PWM that the bench's start caused.
+     - blocks
+     - The controller's mode is a status output (mode_1, mode_0). The light-load windows open
+       in settled PFM, 34 us after the start.
+     - ``regulation`` at 1 and 10 mA, rows pfm_hold_1ma and pwm_hold_10ma
+   * - W3
+     - Three PFM pulses in a row was no margin for PWM entry, since a 1 mA run at ss_cold is
+       already two pulses.
+     - blocks
+     - PWM entry after four pulses in a row.
+     - ``regulation`` at 1, 10 and 20 mA (rows pfm_hold_1ma, pwm_hold_10ma, pwm_hold_20ma),
+       ``step`` (droop)
+   * - W4
+     - The cycle flops cleared two edges after zero, so at ss_cold and 30 mA every cycle took
+       18 steps (1778 kHz).
+     - margin
+     - A held tick fires on the first clock edge after zero.
+     - ``regulation`` at 30 mA, row switching_frequency_30ma (1990 to 2010 kHz)
+   * - W5
+     - Start-up took 42.5 us at ss_cold against 40.
+     - blocks
+     - The synchronous phase of start-up runs in continuous conduction, and the bias wait is
+       72 steps.
+     - ``startup`` at every corner
+   * - W6
+     - The integrator zero near 8 kHz left a 20 us tail under the crossover, and recovery was
+       taken against a level that still moved.
+     - margin
+     - 38 kohm, 240 pF and 7 pF, for a zero near 17 kHz. Recovery is taken against the level
+       before the step, and the regulation bench prints the drift of VOUT's mean.
+     - ``loop``, ``step``, ``regulation`` (row window_drift)
+   * - W7
+     - LX reached 4.2 to 4.4 V on every cycle while MP's body diode carried the peak current
+       in the dead time, and a restart went through the diode phase at 250 mA and 4.47 V.
+     - margin
+     - A restart waits for one valid reading of the fb_sync tap and skips the diode phase above
+       2.3 V. The dead-time fix is in the power stage.
+     - ``driver`` (row lx_peak), LX peak of ``regulation``
+   * - W8
+     - The converter at ff, 85 C, VIN 1.62 V and VDDL 1.08 V stopped with a timestep too small.
+     - blocks
+     - MN's kit model hid 4 pF of junction behind one 1 kohm bulk resistance. MN is 16
+       instances, the zero-current comparator's LX devices are split the same way, and one
+       tolerance set serves every bench.
+     - ``make crossings``, regulation at that crossing
+   * - W9
+     - The CI run would double with the work still to come.
+     - margin
+     - Shorter converter windows, a shorter sense transient, block mismatch rows at tt only.
+     - ``.ci/run`` on a clean clone, CPU per bench in the README
+   * - W10
+     - The drawn core's configuration could set its own limits.
+     - blocks
+     - sense_core.limits.toml is copied from the lock and included unchanged.
+     - ``signoff lock``
+
+Review of the changes
+---------------------
+
+The changes to the control table, start-up and compensation were written with their numbers
+and read by a reviewer who had only that text and the specification, working cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - C1
+     - As written, pwm_en falls at any tick without a pulse. In PWM after start-up, skipped
+       ticks at 5 mA would then leave later PWM pulses with the sense path and current limit
+       off.
+     - blocks as written
+     - None in the controller, where pwm_en falls only in PFM and stays high through PWM. The
+       text now says so.
+     - ``startup``, ``regulation`` at 10 mA
+   * - C2
+     - In continuous start-up at VIN 1.98 V and VOUT 2.3 V, a minimum cycle moves the current by
+       only -7 mA, so with little series resistance and more than 7 ns of turn-off delay the
+       valley current walks up.
+     - margin
+     - None yet. The bench inductor's 1.38 ohm holds the valley near 170 mA in the reviewer's
+       model. The suggested guard (skip the next pulse when the trip is already set at the end
+       of blanking) is not built.
+     - ``startup`` at ff_hot (inductor peak)
+   * - C3
+     - The reviewer's model of the exit from start-up gives up to 48 mV of overshoot from the
+       last full synchronous cycle, not 17 mV.
+     - margin
+     - None. startup_peak (3.3 V) and the 2% window hold with that overshoot.
+     - ``startup`` (vout_peak_v)

@@ -111,11 +111,20 @@ def idle_current(w, edges, guard_after=1e-6, guard_before=50e-9):
     power = w["vin"] * w["i_vin"] + w["vddl"] * w["i_vddl"] + w["vref"] * w["i_vref"] + w["clk"] * w["i_clk"]
     # the output pin feeds the IP's own VOUT circuits between pulses, so that current counts too
     power = power - w["vout"] * w["i_out"]
+    # The inductor rings with LX's capacitance for microseconds after a pulse, and its current
+    # passes both the input and the output meter. Each gap is cut to whole ring periods from a
+    # crest, where a decaying ring averages to zero; from a zero crossing it would not.
+    rises = crossings(time, w["i_inductor"], 0.0, +1)
+    falls = crossings(time, w["i_inductor"], 0.0, -1)
     energy, charge_time, vin_time = 0.0, 0.0, 0.0
     for previous, following in zip(edges[:-1], edges[1:]):
         if following - previous < 1.5e-6:
             continue
         start, stop = previous + guard_after, following - guard_before
+        periods = rises[(rises >= start) & (rises <= stop)]
+        if len(periods) >= 3:
+            crest = (periods[0] + falls[falls > periods[0]][0]) / 2
+            start, stop = crest, crest + periods[-2] - periods[0]
         energy += average(time, power, start, stop) * (stop - start)
         vin_time += average(time, w["vin"], start, stop) * (stop - start)
         charge_time += stop - start
@@ -270,7 +279,7 @@ def report(figures):
             print(f"{name} = {item:.6g}")
 
 
-REGULATION_COLUMNS = ["vout", "lx", "vin", "i_vin", "vddl", "i_vddl", "vref", "i_vref", "clk", "i_clk", "i_out", "n_on", "mode_1", "mode_0"]
+REGULATION_COLUMNS = ["vout", "lx", "vin", "i_vin", "vddl", "i_vddl", "vref", "i_vref", "clk", "i_clk", "i_out", "i_inductor", "n_on", "mode_1", "mode_0"]
 
 
 def main(argv):

@@ -39,7 +39,7 @@ def steady(duration=40e-6, efficiency=0.8, ripple=0.008, pwm_edges=()):
         "time": time, "vout": vout, "lx": 3.0 + 0.7 * square(time, 500e-9, 50e-9, 1.0),
         "vin": vin, "i_vin": i_vin, "vddl": np.full_like(time, 1.2), "i_vddl": np.zeros_like(time),
         "vref": np.full_like(time, 1.2), "i_vref": np.zeros_like(time), "clk": np.full_like(time, 1.2),
-        "i_clk": np.zeros_like(time), "i_out": load,
+        "i_clk": np.zeros_like(time), "i_out": load, "i_inductor": np.full_like(time, 0.1),
         "n_on": square(time, 500e-9, 150e-9, 1.2, delay=10e-9),
         "mode_1": np.full_like(time, 1.2), "mode_0": pfm_bit,
     }
@@ -138,6 +138,21 @@ def pfm_waveform(idle_vin_current):
     waveform["mode_1"] = np.full_like(time, 1.2)
     waveform["mode_0"] = np.full_like(time, 1.2)
     waveform["lx"] = np.full_like(time, 3.0)
+    waveform["i_inductor"] = np.where(pulse, 0.03, 0.0)
+    return waveform
+
+
+def add_ring(waveform, amplitude=0.012, frequency=8.1e6, decay=3.2e-6):
+    """A decaying LC ring after the last pulse of each run, in the inductor and both meters."""
+    time = waveform["time"]
+    ring = np.zeros_like(time)
+    falls = figures.crossings(time, waveform["n_on"], 0.6, -1)
+    for fall, following in zip(falls[1::2], np.append(falls[2::2], time[-1])):
+        after = (time >= fall) & (time < following)
+        ring[after] = amplitude * np.exp(-(time[after] - fall) / decay) * np.sin(2 * np.pi * frequency * (time[after] - fall))
+    waveform["i_inductor"] = waveform["i_inductor"] + ring
+    waveform["i_vin"] = waveform["i_vin"] + ring
+    waveform["i_out"] = waveform["i_out"] + ring
     return waveform
 
 
@@ -146,6 +161,13 @@ def test_idle_current_between_pulses(idle):
     result = figures.regulation(pfm_waveform(idle), 1e-6, 0.6)
     assert result["idle_ua"] == pytest.approx(1e6 * (1.8 * idle + 1.2 * 3e-6 + 3.0 * 5e-6) / 1.8, rel=1e-3)
     assert result["mode_changes"] == 0
+
+
+@pytest.mark.parametrize("idle", [20e-6, 220e-6])
+def test_idle_current_through_a_ring(idle):
+    # a 12 mA ring would move a plain average by tens of microamperes
+    result = figures.regulation(add_ring(pfm_waveform(idle)), 1e-6, 0.6)
+    assert result["idle_ua"] == pytest.approx(1e6 * (1.8 * idle + 1.2 * 3e-6 + 3.0 * 5e-6) / 1.8, rel=2e-2)
 
 
 def test_no_idle_current_in_pwm():
