@@ -2,10 +2,7 @@
 .subckt power_nmos lx gate vss
 * Rated length for LX one diode above VOUT. 1936 unit fingers of 2 um, the other 64 are the
 * slice in sense_core.
-* MN is 16 blocks of 121 fingers, as it will be drawn between substrate ties, because the kit
-* gives each instance one bulk resistance of 0.002 ohm m times ng/w whatever its finger count.
-* As one instance its bulk swung to -0.86 V when MN pulled LX down from 3.4 V in 0.4 ns, and
-* the transient stopped with a timestep too small.
+* 16 blocks of 121 fingers, as MN will be drawn between substrate ties
 xmn1 lx gate vss vss sg13_hv_nmos w=242u l=0.6u ng=121
 xmn2 lx gate vss vss sg13_hv_nmos w=242u l=0.6u ng=121
 xmn3 lx gate vss vss sg13_hv_nmos w=242u l=0.6u ng=121

@@ -32,8 +32,38 @@ VIN-first bench figure
    175 mA, so the inductor current cannot show whether MN stays off. The bench judges MN's own
    current (inductor current less the output current) instead.
 
+LX above the port range in the dead time
+   After MN turned off, LX reached the level where MP conducts in reverse with its gate at VOUT
+   0.3 ns later, inside the 1 ns minimum dead time, and the turn-off edge kicked MP's gate up, so
+   LX sat 1.0 to 1.4 V above VOUT (4.14 to 4.23 V on the driver bench). A shorter or adaptive
+   dead time cannot act inside 0.3 ns, a junction diode would need 0.4 mm2, and the kit's
+   Schottky array leaks 2.4 mA at 85 C. 160 pF of MIM from LX to VOUT in power_pmos slows LX
+   to about 1.5 V/ns at 250 mA, so MP is on before LX passes VOUT, and the last pull-down of
+   gate_driver_n went back to 150 um.
+
+Driver idle current read the LX ring
+   With the LX capacitor the LX ring decays over about 3.2 us and coupled into the MP driver, so
+   the idle figure read 1.01 uA. The driver bench now averages between two rising crossings of
+   VIN by LX, seven ring periods apart.
+
+MN on-resistance
+   A 7 mm MN with seven sense fingers meets 0.47 ohm, but V_LX falls to 47 mV at 100 mA and the
+   sense error reaches 10.65% at ss_cold under mismatch. MN stays at 4 mm, and both resistance
+   rows stay open with their attempts.
+
 Current sense and PWM comparator
 --------------------------------
+
+Sense core wiring
+   The first drawn core had one 108 um row with 1 um tracks, which dropped 5 to 16 mV against
+   about 50 mV across MN at 100 mA. It is now four rows in common centroid with stacked straps
+   and the lx and vss ports at the array's centre. At 9 ohm a via, one via on a sense branch costs
+   0.9% of ratio, so each sense lane has 18 Via3 and the Kelvin join 42 Via4.
+
+Sense bench operating point at ss_cold
+   With the core disabled its amplifier nodes sit on leakage, and one operating point in three
+   at ss_cold fell back to a transient solution. The sense bench sets ``rshunt`` to 1e12 ohm,
+   which converged in all 31 runs at ss_cold.
 
 Equaliser pair in triode
    A PMOS pair with an NMOS mirror load had its source at 0.96 V while the load diode needed
@@ -170,8 +200,46 @@ Preset bench started from 0 V
    were measured from an empty capacitor. Bench switches now hold cap at a clamp until 50 ns
    before the preset edge.
 
+Error amplifier bench operating point
+   The amplifiers that only the transient uses sat unpowered during the DC sweep while their
+   precharge sources held their capacitors at the clamp levels, which forward-biased their
+   n-wells, and the ss_cold operating point fell back to a transient solution. The precharge
+   now ramps with the supplies and the swept amplifiers are switched off before the transient.
+
+Divider current at ff_hot
+   rhigh's best-case sheet at 85 C took the string 35% below typical, for 3.51 uA. Every length
+   is 1.5 times longer (1.95 Mohm), for 2.34 uA at ff_hot.
+
+Clamp loops ringing with the new compensation
+   Against 38 kohm and 240 pF the clamp loops rang 34 to 45%. Larger Miller capacitors (16 and
+   14 um) bring them below 13% at every corner, for 2.8 to 4.0 mV of clamp ripple.
+
+Preset overshoot with the larger integrator
+   The 10 um preset drives carried cap 77 mV past the preset level during the detector's 30 ns
+   turn-off (564 ns of settling). 3 um drives settle in 363 to 402 ns, but the preset loop
+   then rings, which stays open.
+
+Bias loop ringing at ff_hot
+   The reference loop rang 27.6% at ff_hot with its 1.8 pF capacitor. 3 pF gives 8.2%.
+
 PFM and zero-current comparators
 --------------------------------
+
+Zero-current comparator mismatch
+   The 2 uA reference sink and the 4 um2 reference diode gave 2.5 mV of offset sigma, about
+   2.6 mA of trip spread. Degenerated long sinks and a 48 um2 reference at a ratio of ten give
+   0.67 mV and 0.77 mA.
+
+PFM hysteresis read from a ramp
+   A ramp in time adds the comparator's delay at sub-millivolt overdrive to its hysteresis, so
+   the transient bench read 0.98 mV where a DC sweep reads 0.40 mV. The bench uses DC sweeps,
+   and the cell is sized for about 0.8 mV of static hysteresis. A larger input pair gives less
+   offset but 440 to 610 ns of delay, so offset and the 400 ns delay trade directly.
+
+Hysteresis lost in a shared mismatch sweep
+   One VOUT source fed both the error amplifier and the PFM comparator. Where the amplifier's
+   trip fell inside the comparator's hysteresis, the comparator settled on its other branch, and
+   two samples read 0.08 mV. Each block now has its own divider and source.
 
 Soft zero-current sense node
    Two stacked diode clamps and an inverter threshold near 0.8 V gave a soft transfer, and the
@@ -271,13 +339,21 @@ Loop bench read a decaying start
    120 kHz, one and three periods in 25 us.
 
 Timestep too small at MN's hard turn-on
-   The kit gives each HV MOS instance one bulk resistance of 0.002 ohm m times ng/w, whatever its
-   finger count, so MN as one 1936-finger instance had about 1 kohm behind 4 pF of drain
-   junction. When MN pulled LX down from 3.4 V in 0.4 ns, its inner bulk node swung to -0.86 V
-   and the transient stopped with a timestep too small (loop bench at tt). MN is now 16
-   instances of 121 fingers, as it will be drawn between substrate ties. The zero-current
-   comparator's LX devices stopped the start-up bench the same way while LX sat a diode above
-   VOUT, and are split the same way.
+   With the faster loop, the loop bench at tt stopped with a timestep too small at 13.1 us, where
+   MN pulled LX down from 3.4 V in 0.4 ns. At the last accepted point MN's inner drain and bulk
+   nodes in the kit model sat at -0.86 V while LX was at +0.47 V, a state with no physical
+   meaning. MN drawn as 16 instances of 121 fingers got that run through, but a check of the
+   model showed that its bulk resistance scales with the whole width, so the split changes
+   nothing electrical and only moved the time steps. The cause inside the model was not found.
+
+Timestep too small in start-up's diode phase
+   While LX sits 1.3 V above VOUT in the diode phase, the zero-current comparator's LX leg passes
+   about 6 mA through its offset resistor into a 1 um clamp, and the sense node rises to 2.7 V.
+   Start-up at ss_cold stopped there with a timestep too small at 25 to 30 us in four runs that
+   differed only in their tolerances (reltol 2e-4 and 5e-4, maxord 2, xtrtol 3), while reltol
+   1e-4 got through. A 40 um clamp moved the trip to 26 to 44 mA. 30 fF on the sense node let
+   start-up at ss_cold run through at reltol 5e-4 (37.8 us with the sense core's schematic), and
+   moved the trip by 0.6 mA.
 
 Time reversal in the co-simulation
    d_cosim cannot undo a step. When the controller's output changes inside an accepted step, it

@@ -213,16 +213,17 @@ the ten cases below. Figures of the runs that cover them are in the README.
      - LX reached 4.2 to 4.4 V on every cycle while MP's body diode carried the peak current
        in the dead time, and a restart went through the diode phase at 250 mA and 4.47 V.
      - margin
-     - A restart waits for one valid reading of the fb_sync tap and skips the diode phase above
-       2.3 V. The dead-time fix is in the power stage.
-     - ``driver`` (row lx_peak), LX peak of ``regulation``
+     - 160 pF of MIM from LX to VOUT slows LX so that MP is on before LX passes VOUT. A restart
+       waits for one valid reading of the fb_sync tap and skips the diode phase above 2.3 V.
+     - ``driver`` (row lx_peak, with a cycle at the 250 mA limit), LX peak of ``regulation``
    * - W8
      - The converter at ff, 85 C, VIN 1.62 V and VDDL 1.08 V stopped with a timestep too small.
      - blocks
-     - MN's kit model hid 4 pF of junction behind one 1 kohm bulk resistance. MN is 16
-       instances, the zero-current comparator's LX devices are split the same way, and one
-       tolerance set serves every bench.
-     - ``make crossings``, regulation at that crossing
+     - The stops came at fast LX edges with nodes in a state the kit model allows but no
+       circuit reaches, and their cause inside the model was not found. 30 fF on the
+       zero-current comparator's sense node, 100 ps of co-simulation delay and one tolerance
+       set in the configuration carry every corner and crossing.
+     - ``make crossings`` (ff_hot_vin_low), every converter bench at three corners
    * - W9
      - The CI run would double with the work still to come.
      - margin

@@ -96,6 +96,11 @@ make startup
 make check
 ```
 
+`make check` builds the sense core's GDS (`make layout`) and signs off both configurations,
+`signoff/acaboost.toml` for the whole converter and `signoff/sense_core.toml` for the drawn
+core. `make crossings` runs the crossings of supply, temperature and passives outside CI and
+writes `doc/crossings.rst`.
+
 `signoff` is a tool the project needs. It is installed on the machine and is not part of this
 repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff/pending` lists
 every row, cell and fault that is not met or not built yet, and `make check` prints it.
@@ -124,7 +129,8 @@ taken from the run folders of that sign-off (each ngspice run uses one thread).
 |---|---|
 | cells/ | one subcircuit a block; `acaboost_analog.spice` joins them, `controller_cosim.spice` wraps the controller |
 | rtl/ | the mode controller |
+| layout/ | the klayout.db script that draws sense_core, and its plot |
 | benches/ | ngspice decks, one a bench of `signoff/acaboost.toml` |
-| scripts/ | measurements of the whole-converter benches, with tests in tests/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| scripts/ | measurements of the whole-converter benches and the crossings table, with tests in tests/ |
+| signoff/ | the configurations (`acaboost`, `sense_core`, `crossings`), the locked limits and the pending list |
+| doc/ | design review, design notes, layout, crossings and plots |
