@@ -76,8 +76,37 @@ five crossings, with its folder under ``build/work``.
      - ``driver``, ``vin_first``, ``sense``, ``sense_loop``
      - The power stage with its LX capacitor, at the configuration's tolerance set.
 
-The converter rows (``function``, ``pwm_frequency`` and ``efficiency_pwm`` at 20 and 30 mA) and
-the three loop-ringing rows have not been run at the crossings yet.
+The three loop-ringing rows have not been run at the crossings. A whole ``make crossings`` run,
+which rewrites this file through ``scripts/crossings_table.py``, has not been made yet, so the
+figures here come from the partial runs named.
+
+Converter at the crossings
+--------------------------
+
+One regulation run at 20 mA was made at ``ff_hot_vin_low``, the crossing that stopped with a
+timestep too small in the first converter (``lead_w8``, ``signoff sim signoff/acaboost.toml
+regulation --corner ff_hot --at iload=0.02 --at vdd=1.62 --at vlogic=1.08``). It ran through at
+the configuration's tolerance set, with the controller and loop as they stood before the PWM hold
+after entry, the 72-step bias wait and the regulation window of 34 to 46 us. The figures are from
+the schematic with the sense core's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - VOUT in the window
+     - 2.999 to 3.036 V
+   * - Switching frequency
+     - 2000 kHz
+   * - Efficiency
+     - 86.1%
+   * - Mode changes
+     - 0
+   * - Drift of VOUT's mean across the window
+     - 33 mV, from a window that opened 18 us after the start
+
+The converter at 20 and 30 mA at the other crossings has not been run.
 
 Misses
 ------

@@ -223,7 +223,8 @@ the ten cases below. Figures of the runs that cover them are in the README.
        circuit reaches, and their cause inside the model was not found. 30 fF on the
        zero-current comparator's sense node, 100 ps of co-simulation delay and one tolerance
        set in the configuration carry every corner and crossing.
-     - ``make crossings`` (ff_hot_vin_low), every converter bench at three corners
+     - ``regulation`` at 20 mA at ff_hot_vin_low (``doc/crossings.rst``), every converter
+       bench at three corners; the whole ``make crossings`` run is not made yet
    * - W9
      - The CI run would double with the work still to come.
      - margin

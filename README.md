@@ -44,40 +44,49 @@ synthesisable SystemVerilog co-simulated in ngspice through d_cosim and Icarus, 
 
 ## Results
 
-The figures below come from one `signoff run signoff/acaboost.toml` of this tree on the
-8-core CI machine (`make check`), all from schematic netlists with estimated wire loads; no
-layout is drawn yet. Each row is the worst value over the corners tt (1.8 V, 27 C), ss_cold
+The figures below come from one `.ci/run` of this tree on a clean clone (`make check`, both
+configurations, 8 cores). Every converter bench and both sense-ratio rows simulate the sense
+core extracted from its layout (capacitance only); every other block is its schematic with
+estimated wire loads. Each row is the worst value over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the row names fewer, and "where" names the
-corner and load of that worst value.
+corner and load of that worst value. The controller is co-simulated.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 3.003 to 3.019 V | tt | met |
-| function, Vout at 20 mA | 2.94 to 3.06 V | 2.988 to 3.023 V | all corners | met |
+| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.995 to 3.003 V | tt | met |
+| function, Vout at 20 mA | 2.94 to 3.06 V | 2.995 to 3.003 V | all corners | met |
 | pwm_frequency at 20 mA | 1990 to 2010 kHz | 2000 kHz | all corners | met |
-| efficiency_pwm at 20 mA | at least 78% | 85.9% | ss_cold | met |
-| efficiency_pfm at 1 mA | at least 72% | 79.4% | tt | met |
-| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.974 to 3.039 V | ss_cold | met |
-| ripple at 20 and 30 mA (stretch) | at most 10 mV | 20.4 mV | ss_cold, 30 mA | missed |
-| droop, 0.5 to 25 mA | at most 120 mV | 77.0 mV | tt | met |
-| recovery to 1% | at most 10 us | 4.0 us | ff_hot | met |
-| startup_time at 5 mA | at most 40 us | 42.5 us | ss_cold | missed, pending |
-| startup_peak | at most 3.3 V | 3.042 V | ff_hot | met |
-| quiescent, VOUT held at 3.03 V | at most 50 uA | 32.2 uA | tt | met without the controller's own power, pending |
-| sense_ratio at 100 mA | at most 10% | 3.0% | ff_hot | met |
-| sense_ratio_mismatch, 30 samples a corner | at most 10% | 5.0% | ff_hot | met |
-| loop_phase_margin at 30 mA | at least 45 deg | 55.2 deg | tt | met |
-| sense_loop_phase_margin | at least 45 deg | 58.4 deg | ff_hot | met |
-| bias_startup | at most 5 us | 1.8 us | ss_cold | met |
+| efficiency_pwm at 20 mA | at least 78% | 83.8% | ss_cold | met |
+| efficiency_pfm at 1 mA | at least 72% | 84.5% | tt | met |
+| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.974 to 3.008 V | ss_cold, 30 mA | met |
+| ripple at 20 and 30 mA (stretch), largest within one period | at most 10 mV | 10.9 mV | ss_cold, 30 mA | missed, stretch |
+| droop, 0.5 to 25 mA | at most 120 mV | 92.2 mV | ss_cold | met |
+| recovery to 1% of the level before the step | at most 10 us | 12.5 us | ss_cold | missed, pending |
+| startup_time at 5 mA | at most 40 us | 37.8 us | ss_cold | met |
+| startup_peak | at most 3.3 V | 3.045 V | ff_hot | met |
+| quiescent, VOUT held at 3.03 V | at most 50 uA | 31.8 uA | tt | met without the controller's own power, pending |
+| sense_ratio at 100 mA | at most 10% | 3.9% | ff_hot | met |
+| sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.0% | ff_hot | met |
+| sense_ratio_extracted (sense_core configuration) | at most 10% | 3.9% | ff_hot | met |
+| loop_phase_margin at 30 mA | at least 45 deg | 62.1 deg | tt | met |
+| sense_loop_phase_margin | at least 45 deg | 55.6 deg | ff_hot | met |
+| bias_startup | at most 5 us | 3.3 us | ss_cold | met |
 | model_agreement, vout_model, efficiency_light | | | | model not built, pending |
 | controller rows | | | | controller bench and flow not built, pending |
 
-The project's own rows (block budgets and review cases) and their figures are in
-`build/signoff/acaboost/spec/table.md` after a run. Those that miss stand in `signoff/pending`
-with their figures: MN's on-resistance (0.85 ohm at tt against 0.5), the LX peak in the dead time
-(4.23 V against the 4.0 V port range), the preset's settling from the lower clamp (548 ns against
-500), the divider current at ff_hot (3.51 uA against 2.5) and two mode changes at 1 mA in
-PFM at ss_cold.
+The drawn core's own configuration, `signoff/sense_core.toml`, signs off with SIGNOFF PASS: DRC
+with no error, LVS matched, 17,935 um2, and its layout fault caught by LVS. Its layout and the
+resistance of its metal are in `doc/layout.rst`.
+
+The project's own rows (block budgets, review cases and the repairs of the first converter) and
+their figures are in `build/signoff/acaboost/spec/table.md` after a run. Those that miss stand in
+`signoff/pending` with their figures: MN's on-resistance (0.85 ohm at tt against 0.5), the drift
+of VOUT's mean in the regulation window (14.8 mV at ss_cold and 30 mA against 3), the loop's
+crossover and phase margin at ss_cold (no figure, below the lower tone), the preset loop's ringing
+(144% against 23) and the CPU time of the run. The rows of the repairs that are met include no
+mode change at 1, 10 and 20 mA at every corner, 2000 kHz at 30 mA, at most 36.8 uA between PFM
+pulses at 1 mA, LX at most 3.98 V with a cycle at the 250 mA limit, and crossover of 62 to 64 kHz
+with 62 to 64 degrees of margin at tt and ff_hot.
 
 ![Start-up at typical, 5 mA](doc/startup_tt.png)
 
@@ -107,21 +116,28 @@ every row, cell and fault that is not met or not built yet, and `make check` pri
 
 ## Run time
 
-The whole sign-off took 30 minutes of wall time on 8 cores (`.ci/run` on a clean clone, verdict
-SIGNOFF OPEN with every miss listed). The CPU time of each bench below is the sum over its runs,
-taken from the run folders of that sign-off (each ngspice run uses one thread).
+The whole sign-off took 44 minutes of wall time and 331 CPU-minutes on 8 cores (`.ci/run` on a
+clean clone, both configurations, acaboost SIGNOFF OPEN with every miss listed and sense_core
+SIGNOFF PASS). That is over the 220 CPU-minutes that CI may take, and the miss stands in
+`signoff/pending`. The minutes of each bench below are the sum over its runs of the time from a
+run's deck to its last file, taken from the run folders of that sign-off, where each ngspice run
+uses one thread and eight ran at a time.
 
-| Bench | Runs | CPU minutes | Longest run, minutes |
+| Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| regulation | 10 | 75 | 10 |
-| sense (with 30 mismatch samples a corner) | 93 | 41 | 0.6 |
-| step | 3 | 31 | 11 |
-| startup | 3 | 22 | 7 |
-| loop | 1 | 10 | 10 |
-| error_amp | 3 | 8 | 7 |
-| driver | 3 | 5 | 1.5 |
-| quiescent | 1 | 3 | 3 |
-| pfm_comparator, bias, pwm_comparator, zcd, vin_first, divider, sense_loop | 3 each | 1.5 together | 0.3 |
+| regulation | 12 | 148 | 14.5 |
+| sense, 30 mismatch samples a corner, extracted core | 93 | 47 | 0.6 |
+| step | 3 | 42 | 15.2 |
+| loop | 3 | 40 | 13.8 |
+| startup | 3 | 32 | 10.6 |
+| driver | 3 | 6 | 2.1 |
+| vout_mismatch, 30 samples | 30 | 5 | 0.2 |
+| error_amp | 3 | 4 | 3.0 |
+| quiescent | 1 | 4 | 4.1 |
+| zcd, with 30 mismatch samples | 33 | 3 | 0.1 |
+| sense in the sense_core configuration | 3 | 1.5 | 0.5 |
+| bias, preset_loop, pfm_comparator, clamp_loops, pwm_comparator, vin_first, bias_loop, sense_loop, divider | 3 each | 1.7 together | 0.2 |
+| total | | 334 | |
 
 ## Layout of the repository
 
