@@ -114,13 +114,14 @@ xraise_sink raise ibias vss vss sg13_hv_nmos w=1.05u l=4u
 xlower_sink lower ibias vss vss sg13_hv_nmos w=1.05u l=4u
 
 * class AB drive into cap, each side off at rest
-* Driving cap rather than comp keeps the bypass switch out of the loop, as its kilohms would delay the 240 pF.
-* Each side gives only about 100 uA, because a stronger drive carries cap some 70 mV past the level
-* before its detector turns it off, and the swing back then takes over 500 ns.
-xpull cap lower vss vss sg13_hv_nmos w=3u l=0.45u
+* Driving cap rather than comp keeps the bypass switch out of the loop, as its kilohms would delay the 110 pF.
+* The drives are narrow, because a stronger drive carries cap past the level before its detector
+* turns it off, and the swing back then takes over 500 ns. The push is the wider, as the rise from
+* the lower clamp settles last at ss_cold.
+xpull cap lower vss vss sg13_hv_nmos w=1.45u l=0.45u
 xraise_drive raise_mirror raise vss vss sg13_hv_nmos w=2u l=0.45u
 xraise_diode raise_mirror raise_mirror vin vin sg13_hv_pmos w=2u l=0.4u
-xpush cap raise_mirror vin vin sg13_hv_pmos w=3u l=0.4u
+xpush cap raise_mirror vin vin sg13_hv_pmos w=2u l=0.4u
 * shorts the zero resistor so the integrating capacitor follows comp
 xbypass comp preset_vin cap vss sg13_hv_nmos w=20u l=0.45u
 .ends error_amp

@@ -308,8 +308,8 @@ Hunting after PWM entry at 20 mA
    Started from PFM at ff_hot and 20 mA, PWM began at the 125 mA preset, which carries 34 mA at
    VIN 1.98 V. VOUT passed the skip tap within a few ticks, six of eight ticks skipped and the
    controller went back to PFM, for 822 kHz, 69 mV of ripple and two mode changes in 12 us. PWM
-   is now held for 24 ticks after entry, about one time constant of the voltage loop, while comp
-   comes down from the preset.
+   is now held for 24 ticks after entry (12 us, then about one time constant of the voltage loop),
+   while comp comes down from the preset.
 
 Slow start-up at ss_cold
    At ss_cold and 5 mA the diode phase took VOUT from 0.6 to 2.3 V in about 23 us at a 218 mA
@@ -328,8 +328,8 @@ Slow tail of the voltage loop
    The integrator zero sat near 8 kHz under the crossover, and VOUT's mean drifted 10 mV across
    the regulation window at tt. The loop bench at tt then gave more than 100 kHz of crossover
    with 120 kohm, which agrees with the DCM control-to-output gain of 0.29 A/V. The earlier 34 kHz
-   figure with 80 kohm was not analysed further. The network is now
-   38 kohm, 240 pF and 7 pF, for a zero near 17 kHz.
+   figure with 80 kohm was not analysed further. The network became 38 kohm, 240 pF and 7 pF,
+   for a zero near 17 kHz.
 
 Loop bench read a decaying start
    Started at 3.0 V, the converter passed through the current-limit pulses of start-up and came
@@ -365,3 +365,30 @@ One tolerance set
    The converter decks each set their own current, charge and voltage tolerances. They now come
    from the configuration for every bench: reltol 5e-4, abstol 1e-10 A, chgtol 1e-13 C and vntol
    10 uV.
+
+Zero below a third of crossover
+   With 38 kohm and 240 pF the loop bench read 63.6 kHz at tt, so the 17 kHz zero sat below a
+   third of crossover and its tail had a time constant of about 9 us. At ss_cold the tail of the
+   bench's own start leaked into the tones (0.66 at 40 kHz, 0.44 at 120 kHz), the regulation
+   window at 30 mA drifted 14.8 mV, and VOUT stayed 50 to 60 mV low 10 us after a load step.
+   The network is now 48 kohm, 110 pF and 4.5 pF, for a zero near 30 kHz and a tail of about
+   5 us. The loop bench reads 66.0 kHz and 55.3 degrees at tt, 65.6 kHz and 47.4 degrees at
+   ss_cold and 68.7 kHz and 51.8 degrees at ff_hot, and the drift at ss_cold and 30 mA is
+   0.85 mV (single-corner runs with the extracted sense core). A trial with 100 pF and 5.5 pF
+   gave 45.1 degrees at ss_cold, too close to the row.
+
+Preset drive for the smaller integrator
+   The 3 um preset drives slewed 240 pF at about 0.4 V/us. Against 110 pF they carried cap past
+   the preset level and the settling band caught the swing back (586 ns at tt with 1.3 um). The
+   pull is now 1.45 um and the push 2 um, for 460, 524 and 473 ns at tt, ss_cold and ff_hot.
+   The rise from the lower clamp at ss_cold stayed at 523 to 567 ns for every width tried, so
+   the row is open.
+
+Recovery from the skip level
+   Light-load PWM holds VOUT at the skip tap (3.036 V) plus a pulse, and 0.5 mA drains 1 uF at
+   only 0.5 mV/us. A burst that comes within a few tens of microseconds therefore starts from
+   about 3.04 V, and the loop brings VOUT back to 3.00 V, outside 1% of the level before the step
+   whatever the compensation. The skip tap cannot come much closer to the setpoint, because the
+   error amplifier's offset alone spreads VOUT with a sigma of 8.7 mV (vout_mismatch bench), and
+   the PFM comparator's offset adds to it. The step bench's second step shows the case, which
+   stays open.

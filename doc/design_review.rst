@@ -206,8 +206,9 @@ the ten cases below. Figures of the runs that cover them are in the README.
      - The integrator zero near 8 kHz left a 20 us tail under the crossover, and recovery was
        taken against a level that still moved.
      - margin
-     - 38 kohm, 240 pF and 7 pF, for a zero near 17 kHz. Recovery is taken against the level
-       before the step, and the regulation bench prints the drift of VOUT's mean.
+     - 38 kohm, 240 pF and 7 pF, for a zero near 17 kHz, then 48 kohm, 110 pF and 4.5 pF (see
+       the second change below). Recovery is taken against the level before the step, and the
+       regulation bench prints the drift of VOUT's mean.
      - ``loop``, ``step``, ``regulation`` (row window_drift)
    * - W7
      - LX reached 4.2 to 4.4 V on every cycle while MP's body diode carried the peak current
@@ -274,3 +275,77 @@ and read by a reviewer who had only that text and the specification, working cas
      - margin
      - None. startup_peak (3.3 V) and the 2% window hold with that overshoot.
      - ``startup`` (vout_peak_v)
+
+Second change to the compensation
+---------------------------------
+
+With 38 kohm and 240 pF the zero (17 kHz) sat below a third of the measured crossover (63.6 kHz
+at tt), and the tail of about 9 us held the recovery and the 30 mA window at ss_cold. The change
+was written with its numbers for review: 48 kohm, 100 pF and 5.5 pF, a mid-band gain from VOUT to
+comp of 1.57, crossover scaled to about 80 kHz at tt, the zero at 33 kHz, about 52 degrees of
+margin and a tail of about 5 us, with the preset drives narrowed to slew the smaller capacitor at
+the old rate. The reviewer had that text and the specification, and worked the cases below by
+hand. The network built is 48 kohm, 110 pF and 4.5 pF, after D5 and the loop bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - D1
+     - The second step starts from the skip level (3.036 to 3.047 V). The loop returns to
+       3.000 V, which lies below the lower edge of the 1% band (3.006 to 3.017 V), so recovery
+       can never be met there, whatever the compensation.
+     - blocks
+     - None yet. The suggested skip tap near 3.012 V lies inside the mismatch of the error
+       amplifier's offset against the PFM comparator's. The row stays open.
+     - ``step`` (row recovery, pending)
+   * - D2
+     - The first step at ss_cold comes from light-load PWM with comp at 0.377 V, while 25 mA
+       needs 0.53 V. With a 4.8 us tail VOUT is still 4 to 8 mV below the band's edge at 10 us.
+     - blocks
+     - None yet. The suggestion is to hold cap at the preset while light-load PWM skips, which
+       changes the control table. The row stays open.
+     - ``step`` at ss_cold
+   * - D3
+     - With rppd and cap_cmim both 10% high the ratio of zero to a computed 86.6 kHz crossover is
+       0.32, below a third.
+     - blocks as written
+     - The measured crossover is lower than computed (65.6 to 68.7 kHz over the corners), and
+       110 pF puts the zero near 30 kHz, a ratio of about 0.45 at typical passives.
+     - ``loop`` at every corner
+   * - D4
+     - Scaled from the old reading at ss_cold (0.66 at 40 kHz), crossover there would stay near
+       39 kHz.
+     - blocks as written
+     - Not borne out. The old reading was taken on the start's decaying tail. The loop bench
+       reads 66.8 kHz at ss_cold with 100 pF and 65.6 kHz with 110 pF.
+     - ``loop`` at ss_cold
+   * - D5
+     - Phase margin at tt is about 49 degrees with the delay fitted from the bench, 41 degrees
+       with the passives 20% low.
+     - margin
+     - The loop bench read 45.1 degrees at ss_cold with 100 pF and 5.5 pF. 110 pF and 4.5 pF
+       give 47.4 degrees there and 55.3 degrees at tt.
+     - ``loop`` (row loop_phase_margin_corners)
+   * - D6
+     - The preset loop's swing back (31 to 37%) is about 34 to 38 degrees of margin, against 45
+       for the 23% row.
+     - blocks
+     - None that held. Wider, narrower and Miller-compensated drives were tried (see the
+       design notes), and the row stays open.
+     - ``preset_loop`` (row preset_loop_ringing, pending)
+   * - D7
+     - With the reviewer's tail model the 30 mA window at ss_cold still drifts 4.2 mV.
+     - blocks as written
+     - Not borne out. The regulation bench reads 0.85 mV there with 110 pF.
+     - ``regulation`` at ss_cold and 30 mA (row window_drift)
+   * - D8
+     - From the skip level the second step's droop at ss_cold is 105 mV, close to 120 mV.
+     - margin
+     - None. The step bench reads 111 mV with 110 pF.
+     - ``step`` (row droop)

@@ -217,7 +217,7 @@ module mode_controller (
             skip_history <= '0;
             pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
           end
-          // PWM is held for 24 ticks after entry, about one time constant of the voltage loop,
+          // PWM is held for 24 ticks after entry, about two time constants of the voltage loop,
           // because comp leaves the preset above the level of a light load and the first ticks
           // skip while the loop pulls it down.
           PWM: begin
