@@ -372,10 +372,10 @@ Zero below a third of crossover
    bench's own start leaked into the tones (0.66 at 40 kHz, 0.44 at 120 kHz), the regulation
    window at 30 mA drifted 14.8 mV, and VOUT stayed 50 to 60 mV low 10 us after a load step.
    The network is now 48 kohm, 110 pF and 4.5 pF, for a zero near 30 kHz and a tail of about
-   5 us. The loop bench reads 66.0 kHz and 55.3 degrees at tt, 65.6 kHz and 47.4 degrees at
-   ss_cold and 68.7 kHz and 51.8 degrees at ff_hot, and the drift at ss_cold and 30 mA is
-   0.85 mV (single-corner runs with the extracted sense core). A trial with 100 pF and 5.5 pF
-   gave 45.1 degrees at ss_cold, too close to the row.
+   5 us. In the clean-clone sign-off the loop bench reads 64.5 kHz and 54.3 degrees at tt,
+   58.6 kHz and 56.5 degrees at ss_cold and 68.4 kHz and 52.0 degrees at ff_hot, and the
+   drift across the regulation window is at most 0.85 mV. A single-corner trial with 100 pF and
+   5.5 pF gave 45.1 degrees at ss_cold, too close to the row.
 
 Preset drive for the smaller integrator
    The 3 um preset drives slewed 240 pF at about 0.4 V/us. Against 110 pF they carried cap past

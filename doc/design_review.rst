@@ -315,22 +315,22 @@ hand. The network built is 48 kohm, 110 pF and 4.5 pF, after D5 and the loop ben
      - With rppd and cap_cmim both 10% high the ratio of zero to a computed 86.6 kHz crossover is
        0.32, below a third.
      - blocks as written
-     - The measured crossover is lower than computed (65.6 to 68.7 kHz over the corners), and
-       110 pF puts the zero near 30 kHz, a ratio of about 0.45 at typical passives.
+     - The measured crossover is lower than computed (58.6 to 68.4 kHz over the corners), and
+       110 pF puts the zero near 30 kHz, a ratio of 0.44 to 0.51.
      - ``loop`` at every corner
    * - D4
      - Scaled from the old reading at ss_cold (0.66 at 40 kHz), crossover there would stay near
        39 kHz.
      - blocks as written
      - Not borne out. The old reading was taken on the start's decaying tail. The loop bench
-       reads 66.8 kHz at ss_cold with 100 pF and 65.6 kHz with 110 pF.
+       reads 66.8 kHz at ss_cold with 100 pF (single-corner trial) and 58.6 kHz with 110 pF.
      - ``loop`` at ss_cold
    * - D5
      - Phase margin at tt is about 49 degrees with the delay fitted from the bench, 41 degrees
        with the passives 20% low.
      - margin
-     - The loop bench read 45.1 degrees at ss_cold with 100 pF and 5.5 pF. 110 pF and 4.5 pF
-       give 47.4 degrees there and 55.3 degrees at tt.
+     - The loop bench read 45.1 degrees at ss_cold with 100 pF and 5.5 pF (single-corner
+       trial). 110 pF and 4.5 pF give 52.0 to 56.5 degrees over the corners.
      - ``loop`` (row loop_phase_margin_corners)
    * - D6
      - The preset loop's swing back (31 to 37%) is about 34 to 38 degrees of margin, against 45
@@ -342,10 +342,10 @@ hand. The network built is 48 kohm, 110 pF and 4.5 pF, after D5 and the loop ben
    * - D7
      - With the reviewer's tail model the 30 mA window at ss_cold still drifts 4.2 mV.
      - blocks as written
-     - Not borne out. The regulation bench reads 0.85 mV there with 110 pF.
+     - Not borne out. The regulation bench reads at most 0.85 mV of drift with 110 pF.
      - ``regulation`` at ss_cold and 30 mA (row window_drift)
    * - D8
      - From the skip level the second step's droop at ss_cold is 105 mV, close to 120 mV.
      - margin
-     - None. The step bench reads 111 mV with 110 pF.
+     - None. The step bench reads 111.6 mV with 110 pF.
      - ``step`` (row droop)
