@@ -308,8 +308,8 @@ Hunting after PWM entry at 20 mA
    Started from PFM at ff_hot and 20 mA, PWM began at the 125 mA preset, which carries 34 mA at
    VIN 1.98 V. VOUT passed the skip tap within a few ticks, six of eight ticks skipped and the
    controller went back to PFM, for 822 kHz, 69 mV of ripple and two mode changes in 12 us. PWM
-   is now held for 24 ticks after entry (12 us, then about one time constant of the voltage loop),
-   while comp comes down from the preset.
+   is now held for 24 ticks (12 us) after entry while comp comes down from the preset, which is
+   about two time constants of the present voltage loop.
 
 Slow start-up at ss_cold
    At ss_cold and 5 mA the diode phase took VOUT from 0.6 to 2.3 V in about 23 us at a 218 mA
@@ -367,8 +367,9 @@ One tolerance set
    10 uV.
 
 Zero below a third of crossover
-   With 38 kohm and 240 pF the loop bench read 63.6 kHz at tt, so the 17 kHz zero sat below a
-   third of crossover and its tail had a time constant of about 9 us. At ss_cold the tail of the
+   With 38 kohm and 240 pF the loop bench read 63.6 kHz at tt (clean-clone sign-off of the
+   previous network), so the 17 kHz zero sat below a third of crossover and its tail had a time
+   constant of about 9 us. In the same sign-off, at ss_cold, the tail of the
    bench's own start leaked into the tones (0.66 at 40 kHz, 0.44 at 120 kHz), the regulation
    window at 30 mA drifted 14.8 mV, and VOUT stayed 50 to 60 mV low 10 us after a load step.
    The network is now 48 kohm, 110 pF and 4.5 pF, for a zero near 30 kHz and a tail of about
@@ -379,10 +380,11 @@ Zero below a third of crossover
 
 Preset drive for the smaller integrator
    The 3 um preset drives slewed 240 pF at about 0.4 V/us. Against 110 pF they carried cap past
-   the preset level and the settling band caught the swing back (586 ns at tt with 1.3 um). The
-   pull is now 1.45 um and the push 2 um, for 460, 524 and 473 ns at tt, ss_cold and ff_hot.
-   The rise from the lower clamp at ss_cold stayed at 523 to 567 ns for every width tried, so
-   the row is open.
+   the preset level and the settling band caught the swing back (586 ns at tt with 1.3 um, in a
+   single-corner error_amp run). The pull is now 1.45 um and the push 2 um, for 460, 524 and
+   473 ns at tt, ss_cold and ff_hot in the clean-clone sign-off. The rise from the lower clamp at
+   ss_cold stayed at 523 to 567 ns for every width tried in single-corner runs, so the row is
+   open.
 
 Recovery from the skip level
    Light-load PWM holds VOUT at the skip tap (3.036 V) plus a pulse, and 0.5 mA drains 1 uF at
