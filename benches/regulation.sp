@@ -1,7 +1,9 @@
 * acaboost regulation at a steady load
 .param iload=0.02
-* PFM at light load bursts about every 9 us, so its window is longer
-.param stop_time={iload < 0.005 ? 62u : 46u}
+* The window is the saved span. PWM settles from the preset by 30 us. PFM at light load bursts
+* about every 5 to 9 us, so its window is longer and opens once VOUT has come down to the first burst.
+.param window_start={iload < 0.005 ? 12u : 30u}
+.param stop_time={iload < 0.005 ? 48u : 40u}
 .include ../cells/acaboost.spice
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice
@@ -17,11 +19,14 @@ iload vout 0 {iload}
 
 xdut vin_pin lx vout_pin 0 vddl vref clk en vout_pin mode_1 mode_0 acaboost
 
-* starts above fb_start so that the bias wait ends in PFM and PWM begins from the preset
-.ic v(vout)=3.03
+* Starts above fb_start so that the bias wait ends in PFM and PWM begins from the preset. The
+* divider's middle node starts at its share of VOUT, because its speed-up capacitors otherwise
+* hold fb_start below VREF past the bias wait at ss_cold.
+.param vout_start={iload < 0.005 ? 3.005 : 3.03}
+.ic v(vout)={vout_start} v(xdut.xanalog.fb_sync)={vout_start * 1.2 / 2.3}
 .save v(vout) v(vout_pin) v(lx) v(vin_ip) i(vmeasure_vin) i(vmeasure_inductor) v(vddl) i(vvddl) v(vref) i(vreference)
 + v(clk) i(vclock) i(vmeasure_out) v(xdut.n_on) v(mode_1) v(mode_0)
-.tran 10n {stop_time} 33u uic
+.tran 10n {stop_time} {window_start} uic
 
 .control
 run

@@ -366,6 +366,23 @@ One tolerance set
    from the configuration for every bench: reltol 5e-4, abstol 1e-10 A, chgtol 1e-13 C and vntol
    10 uV.
 
+Clock corners in every converter run
+   The clock was a trapezoid with 1 ns edges, and each of its four corners a period is a
+   breakpoint after which ngspice restarts from a short step. In a regulation run at tt and
+   20 mA, 54% of the time points lay within 2 ns of a clock edge. The clock is now a smooth
+   waveform with the same 1 ns from 10 to 90%, which took a run from 6 to 12 us from 148 s to
+   103 s with VOUT within 0.6 mV of the trapezoid's. Without the corners the start from zero
+   stopped at 0.1 ns at ff_hot (timestep too small at vin_ip, regulation at 1, 10 and 20 mA), so
+   the supply ramp carries a point at 1 ns on its own line, whose breakpoint keeps the first
+   steps short.
+
+PFM window opened after a start-up at ss_cold
+   The light-load regulation run now starts VOUT at 3.005 V, so that PFM bursts come within a
+   few microseconds. At ss_cold the divider's speed-up capacitors, charged from zero, held
+   fb_start 3 mV below VREF at the end of the bias wait, so the controller went through start-up
+   into PWM, pumped VOUT to the skip tap and left the window without a burst. The divider's middle
+   node now starts at its share of VOUT.
+
 Zero below a third of crossover
    With 38 kohm and 240 pF the loop bench read 63.6 kHz at tt (clean-clone sign-off of the
    previous network), so the 17 kHz zero sat below a third of crossover and its tail had a time

@@ -292,7 +292,9 @@ def main(argv):
     logic = float(os.environ["SIGNOFF_VLOGIC"]) / 2
     path = os.path.join(folder, f"{bench}.dat")
     if bench == "regulation":
-        report(regulation(load(path, REGULATION_COLUMNS), 34e-6, logic))
+        # the deck saves its settled window alone
+        data = load(path, REGULATION_COLUMNS)
+        report(regulation(data, data["time"][0], logic))
     elif bench == "startup":
         report(startup(load(path, ["vout", "en"]), logic))
     elif bench == "step":
