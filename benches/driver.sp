@@ -76,7 +76,8 @@ cwire_p gate_p 0 0.5p
 
 .control
 save v(vin_drive) v(vddl) v(vout_drive) v(lx) v(vout) v(gate_n) v(gate_p) v(n_on) v(p_on) v(n_on_high) v(p_on_high) i(vinductor) i(vdriver_source) i(vdriver_p_source)
-tran 20p 3.6u
+* 100 ps steps at most, which move the edge figures by under 30 ps against 20 ps steps
+tran 100p 3.6u
 
 * bench levels, since .param values are not vectors here
 meas tran vin_level find v(vin_drive) at=50n

@@ -89,21 +89,21 @@ ccomp comp 0 1p
 
 .control
 save i(vmeas_main) i(vmeas_slice) i(vmeas_sense) i(vmeas_vin) v(vsense)
-tran 0.25n 1230n
-* uniform 0.25 ns steps, so a time is an index (1130 ns is 4520)
+tran 0.5n 1230n
+* uniform 0.5 ns steps, so a time is an index (1130 ns is 2260)
 linearize
 let switch_current = i(vmeas_main) + i(vmeas_slice)
 let ratio = 500 * i(vmeas_sense) / switch_current
 let vin_current = i(vmeas_vin)
 * sense path off, then enabled with MN off
-let sense_off_ua = mean(vin_current[1400,2360]) * 1e6
-let sense_idle_ua = mean(vin_current[3400,4360]) * 1e6
-let switch_ma = switch_current[4520] * 1e3
+let sense_off_ua = mean(vin_current[700,1180]) * 1e6
+let sense_idle_ua = mean(vin_current[1700,2180]) * 1e6
+let switch_ma = switch_current[2260] * 1e3
 * end of the 62.5 ns blank
-let vsense_blank_v = v(vsense)[4658]
-let ratio_error_pct = abs(ratio[4520] - 1) * 100
+let vsense_blank_v = v(vsense)[2329]
+let ratio_error_pct = abs(ratio[2260] - 1) * 100
 print ratio_error_pct
-let ratio_error_pct = abs(ratio[4880] - 1) * 100
+let ratio_error_pct = abs(ratio[2440] - 1) * 100
 print ratio_error_pct
 print vsense_blank_v
 print switch_ma
