@@ -15,7 +15,9 @@ iload load_node 0 pwl(0 0.5m 10u 0.5m 10.1u 25m 22.5u 25m 22.6u 5m 40u 5m 40.1u 
 
 xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 
-.ic v(vout)=3.0
+* The divider's middle node starts at its share of VOUT, because its speed-up capacitors otherwise
+* hold fb_start below VREF past the bias wait at ss_cold, and the first step then came from PWM.
+.ic v(vout)=3.0 v(xdut.xanalog.fb_sync)={3.0 * 1.2 / 2.3}
 .save v(vout) i(vmeasure_load)
 .tran 10n 58u 5u uic
 

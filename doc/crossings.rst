@@ -68,25 +68,25 @@ Each cell holds the worst figure of that crossing, with the lowest and highest w
      - ``ff_hot_passives_slow``
    * - function
      - at least 2.94, at most 3.06 V
-     - 2.994 to 3.005
-     - 2.994 to 3.004
-     - 2.991 to 3.005
-     - 2.994 to 3.005
-     - 2.994 to 3.004
+     - 2.993 to 3.004
+     - 2.993 to 3.004
+     - 2.991 to 3.004
+     - 2.993 to 3.004
+     - 2.993 to 3.004
    * - pwm_frequency
      - at least 1990, at most 2010 kHz
-     - 2000
      - 2000 to 2000
+     - 2000 to 2001
+     - 1999 to 2000
      - 2000 to 2000
-     - 2000 to 2000
-     - 2000 to 2000
+     - 1999 to 2000
    * - efficiency_pwm
      - at least 78 %
-     - 83.79
-     - 88.53
-     - 84.23
-     - 84.96
-     - 88.42
+     - 83.82
+     - 88.38
+     - 84.18
+     - 84.97
+     - 88.25
    * - vin_first_mn_off
      - at most 5 mA
      - 0.1198
@@ -96,108 +96,108 @@ Each cell holds the worst figure of that crossing, with the lowest and highest w
      - 0.003225
    * - gate_n_rise
      - at most 3 ns
-     - 1.453
-     - 1.299
-     - 1.441
-     - 1.518
-     - 1.253
+     - 1.463
+     - 1.301
+     - 1.452
+     - 1.529
+     - 1.236
    * - gate_n_fall
      - at most 3 ns
-     - 0.6956
-     - 0.5604
-     - 0.7921
-     - 0.7002
-     - 0.6486
+     - 0.7112
+     - 0.5701
+     - 0.8078
+     - 0.7153
+     - 0.6631
    * - gate_p_rise
      - at most 3 ns
-     - 0.8864
-     - 0.8825
-     - 0.9301
-     - 0.8903
-     - 0.9322
+     - 0.8928
+     - 0.8916
+     - 0.9263
+     - 0.8961
+     - 0.9204
    * - gate_p_fall
      - at most 3 ns
-     - 0.5242
-     - 0.5196
-     - 0.7848
-     - 0.5772
-     - 0.7796
+     - 0.5266
+     - 0.5244
+     - 0.784
+     - 0.5727
+     - 0.7687
    * - dead_time_on
      - at least 1, at most 3 ns
-     - 2.344
-     - 1.279
-     - 2.62
-     - 2.344
-     - 1.614
+     - 2.361
+     - 1.291
+     - 2.636
+     - 2.361
+     - 1.627
    * - dead_time_off
      - at least 1, at most 3 ns
-     - 1.463
-     - 1.514
-     - 1.937
-     - 1.463
-     - 1.966
+     - 1.473
+     - 1.508
+     - 1.936
+     - 1.472
+     - 1.961
    * - shifter_n_delay
      - at most 3 ns
-     - 1.592
-     - 1.117
-     - 1.408
-     - 1.592
-     - 1.004
+     - 1.59
+     - 1.116
+     - 1.463
+     - 1.59
+     - 0.9961
    * - shifter_p_delay
      - at most 3 ns
-     - 1.019
-     - 1.019
-     - 1.167
-     - 1.019
-     - 1.134
+     - 1.064
+     - 1.087
+     - 1.154
+     - 1.064
+     - 1.125
    * - lx_peak
      - at most 4 V
-     - 3.265
-     - 3.615
-     - 3.978
-     - 3.373
-     - 3.529
+     - 3.271
+     - 3.617
+     - 3.972
+     - 3.372
+     - 3.519
    * - gate_drive_power
      - at most 0.6 mW
-     - 0.3107
-     - 0.3721
-     - 0.3427
-     - 0.3077
-     - 0.41
+     - 0.3115
+     - 0.3728
+     - 0.3433
+     - 0.3085
+     - 0.4108
    * - driver_idle
      - at most 1 uA
-     - 6.364e-05
-     - 4.325e-05
+     - 6.388e-05
+     - 4.314e-05
      - 0.004822
-     - 6.142e-05
+     - 6.157e-05
      - 0.005139
    * - driver_idle_vout
      - at most 1 uA
-     - 0.03172
-     - 0.03113
-     - 0.03487
-     - 0.03099
-     - 0.02957
+     - 0.03221
+     - 0.03836
+     - 0.03909
+     - 0.03275
+     - 0.03251
    * - sense_ratio
      - at most 10 %
-     - 0.4159 to 0.5061
-     - 0.1022 to 3.464
-     - 0.1937 to 3.22
-     - 0.4164 to 1.912
-     - 0.1952 to 6.133
+     - 0.4159 to 0.4196
+     - 0.1022 to 3.379
+     - 0.1936 to 3.51
+     - 0.4165 to 2.189
+     - 0.1952 to 6.19
    * - sense_blank
      - at least 0.37, at most 0.45 V
      - 0.43
      - 0.4404
-     - 0.3677 (missed)
+     - 0.3678 (missed)
      - 0.3557 (missed)
      - 0.4526 (missed)
    * - sense_off
      - at most 1 uA
      - 0.0004966
-     - 0.0006286
+     - 0.0006285
      - 0.001358
-     - 0.0004932
+     - 0.0004931
      - 0.00157
    * - sense_loop_phase_margin
      - at least 45 deg
@@ -392,7 +392,7 @@ Each cell holds the worst figure of that crossing, with the lowest and highest w
 Misses
 ------
 
-- sense_blank at ``ff_hot_vin_low``: 0.3677 (missed)
+- sense_blank at ``ff_hot_vin_low``: 0.3678 (missed)
 - sense_blank at ``ss_cold_passives_fast``: 0.3557 (missed)
 - sense_blank at ``ff_hot_passives_slow``: 0.4526 (missed)
 - preset_settle at ``ss_cold_vin_low``: 346 to 524 (missed)

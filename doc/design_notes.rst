@@ -381,7 +381,10 @@ PFM window opened after a start-up at ss_cold
    few microseconds. At ss_cold the divider's speed-up capacitors, charged from zero, held
    fb_start 3 mV below VREF at the end of the bias wait, so the controller went through start-up
    into PWM, pumped VOUT to the skip tap and left the window without a burst. The divider's middle
-   node now starts at its share of VOUT.
+   node now starts at its share of VOUT. The step bench, which starts at 3.0 V, had the same fault,
+   so its first step at ss_cold came from the PWM hold after start-up with comp near its lower
+   clamp (12.5 us of recovery in the clean-clone sign-off of 183ee93). With the same
+   start it comes from PFM and recovers in 6.9 us (step bench at ss_cold alone).
 
 Zero below a third of crossover
    With 38 kohm and 240 pF the loop bench read 63.6 kHz at tt (clean-clone sign-off of the
