@@ -284,7 +284,8 @@ Timestep too small at an MN turn-on
 
 Light-load window too short
    At 1 mA PFM pulses come about every 10 us, so a 16 us window held two pulses and the figure
-   could not be taken. The regulation window opens 34 us after the start and is 28 us long below 5 mA.
+   could not be taken. The regulation window below 5 mA now opens 12 us after the start and is
+   36 us long (see the note on the PFM window at ss_cold).
 
 Sense path left on in PFM
    pwm_en rose on the second pulse of a PFM run and fell only when PWM was entered and left, so

@@ -181,7 +181,7 @@ the ten cases below. Figures of the runs that cover them are in the README.
        PWM that the bench's start caused.
      - blocks
      - The controller's mode is a status output (mode_1, mode_0). The light-load windows open
-       in settled PFM, 34 us after the start.
+       in settled PFM, 12 us after a start at 3.005 V with the divider at its share of VOUT.
      - ``regulation`` at 1 and 10 mA, rows pfm_hold_1ma and pwm_hold_10ma
    * - W3
      - Three PFM pulses in a row was no margin for PWM entry, since a 1 mA run at ss_cold is

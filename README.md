@@ -53,22 +53,22 @@ corner and load of that worst value. The controller is co-simulated.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.995 to 3.003 V | tt | met |
-| function, Vout at 20 mA | 2.94 to 3.06 V | 2.995 to 3.003 V | all corners | met |
-| pwm_frequency at 20 mA | 1990 to 2010 kHz | 2000 kHz | all corners | met |
+| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.003 V | tt | met |
+| function, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.003 V | all corners | met |
+| pwm_frequency at 20 mA | 1990 to 2010 kHz | 1999 to 2000 kHz | all corners | met |
 | efficiency_pwm at 20 mA | at least 78% | 83.8% | ss_cold | met |
 | efficiency_pfm at 1 mA | at least 72% | 84.5% | tt | met |
-| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.994 to 3.008 V | ff_hot | met |
+| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.993 to 3.008 V | ff_hot | met |
 | ripple at 20 and 30 mA (stretch), largest within one period | at most 10 mV | 10.2 mV | ss_cold, 30 mA | missed, stretch |
-| droop, 0.5 to 25 mA | at most 120 mV | 111.6 mV | ss_cold | met |
-| recovery to 1% of the level before the step | at most 10 us | 12.5 us | ss_cold | missed, pending |
+| droop, 0.5 to 25 mA | at most 120 mV | 109.5 mV | ss_cold | met |
+| recovery to 1% of the level before the step | at most 10 us | 12.45 us | ss_cold, second step | missed, pending |
 | startup_time at 5 mA | at most 40 us | 37.8 us | ss_cold | met |
-| startup_peak | at most 3.3 V | 3.044 V | tt | met |
+| startup_peak | at most 3.3 V | 3.050 V | ff_hot | met |
 | quiescent, VOUT held at 3.03 V | at most 50 uA | 31.8 uA | tt | met without the controller's own power, pending |
 | sense_ratio at 100 mA | at most 10% | 3.9% | ff_hot | met |
-| sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.0% | ff_hot | met |
+| sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.1% | ff_hot | met |
 | sense_ratio_extracted (sense_core configuration) | at most 10% | 3.9% | ff_hot | met |
-| loop_phase_margin at 30 mA | at least 45 deg | 54.3 deg | tt | met |
+| loop_phase_margin at 30 mA | at least 45 deg | 55.7 deg | tt | met |
 | sense_loop_phase_margin | at least 45 deg | 55.6 deg | ff_hot | met |
 | bias_startup | at most 5 us | 3.3 us | ss_cold | met |
 | model_agreement, vout_model, efficiency_light | | | | model not built, pending |
@@ -81,12 +81,11 @@ resistance of its metal are in `doc/layout.rst`.
 The project's own rows (block budgets, review cases and the repairs of the first converter) and
 their figures are in `build/signoff/acaboost/spec/table.md` after a run. Those that miss stand in
 `signoff/pending` with their figures: MN's on-resistance (0.85 ohm at tt against 0.5), the preset
-loop's ringing (37.7% against 23), the preset's settling (524 ns at ss_cold against 500) and the
-CPU time of the run. The rows of the repairs that are met include no mode change at 1, 10 and
-20 mA at every corner, 2000 kHz at 30 mA, at most 36.8 uA between PFM pulses at 1 mA, LX at most
-3.98 V with a cycle at the 250 mA limit, at most 0.85 mV of drift of VOUT's mean across the
-regulation window, and crossover of 58.6 to 68.4 kHz with at least 52.0 degrees of margin at
-every corner. The misses at the crossings of `make crossings` are listed in `doc/crossings.rst`
+loop's ringing (37.7% against 23) and the preset's settling (524 ns at ss_cold against 500). The
+rows of the repairs that are met include no mode change at 1, 10 and 20 mA at every corner, 1999
+to 2000 kHz at 30 mA, at most 37.0 uA between PFM pulses at 1 mA, LX at most 3.97 V with a cycle
+at the 250 mA limit, at most 2.15 mV of drift of VOUT's mean across the regulation window, and
+crossover of 61.9 to 71.0 kHz with at least 48.6 degrees of margin at every corner. The misses at the crossings of `make crossings` are listed in `doc/crossings.rst`
 and in `signoff/pending`.
 
 ![Start-up at typical, 5 mA](doc/startup_tt.png)
@@ -117,28 +116,30 @@ every row, cell and fault that is not met or not built yet, and `make check` pri
 
 ## Run time
 
-The whole sign-off took 43 minutes of wall time and 329 CPU-minutes on 8 cores (`.ci/run` on a
+The whole sign-off took 28 minutes of wall time and 208 CPU-minutes on 8 cores (`.ci/run` on a
 clean clone, both configurations, acaboost SIGNOFF OPEN with every miss listed and sense_core
-SIGNOFF PASS). That is over the 220 CPU-minutes that CI may take, and the miss stands in
-`signoff/pending`. The minutes of each bench below are the sum over its runs of the time from a
-run's deck to its last file, taken from the run folders of that sign-off, where each ngspice run
-uses one thread and eight ran at a time.
+SIGNOFF PASS), within the 220 CPU-minutes that CI may take. The minutes of each bench below are
+the sum over its runs of the time from a run's deck to its last file, taken from the run folders
+of that sign-off, where each ngspice run uses one thread and eight ran at a time. The converter
+benches drive CLK with smooth 1 ns edges, because the corners of a trapezoid clock cost a third
+of each run, and the regulation bench saves only its settled window (30 to 38 us in PWM, 12 to
+48 us at 1 mA).
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| regulation | 12 | 142 | 14.1 |
-| sense, 30 mismatch samples a corner, extracted core | 93 | 47 | 0.6 |
-| step | 3 | 44 | 15.5 |
-| loop | 3 | 40 | 13.9 |
-| startup | 3 | 31 | 10.7 |
-| driver | 3 | 6 | 2.1 |
-| vout_mismatch, 30 samples | 30 | 5 | 0.2 |
-| error_amp | 3 | 5 | 3.2 |
-| quiescent | 1 | 4 | 3.9 |
-| zcd, with 30 mismatch samples | 33 | 3 | 0.1 |
-| sense in the sense_core configuration | 3 | 1.6 | 0.5 |
-| bias, preset_loop, pfm_comparator, clamp_loops, pwm_comparator, vin_first, bias_loop, sense_loop, divider | 3 each | 1.6 together | 0.1 |
-| total | | 330 | |
+| regulation | 12 | 90 | 10.4 |
+| loop | 3 | 33 | 11.7 |
+| step | 3 | 33 | 11.3 |
+| startup | 3 | 23 | 7.9 |
+| sense, 30 mismatch samples a corner, extracted core | 93 | 11.5 | 0.1 |
+| vout_mismatch, 30 samples | 30 | 4.4 | 0.2 |
+| error_amp | 3 | 4.1 | 2.8 |
+| zcd, with 30 mismatch samples | 33 | 3.1 | 0.1 |
+| quiescent | 1 | 1.7 | 1.7 |
+| driver | 3 | 1.3 | 0.5 |
+| sense in the sense_core configuration | 3 | 0.4 | 0.1 |
+| bias, preset_loop, pfm_comparator, clamp_loops, pwm_comparator, vin_first, bias_loop, sense_loop, divider | 3 each | 1.5 together | 0.1 |
+| total | | 208 | |
 
 ## Layout of the repository
 
