@@ -371,8 +371,9 @@ Clock corners in every converter run
    The clock was a trapezoid with 1 ns edges, and each of its four corners a period is a
    breakpoint after which ngspice restarts from a short step. In a regulation run at tt and
    20 mA, 54% of the time points lay within 2 ns of a clock edge. The clock is now a smooth
-   waveform with the same 1 ns from 10 to 90%, which took a run from 6 to 12 us from 148 s to
-   103 s with VOUT within 0.6 mV of the trapezoid's. Without the corners the start from zero
+   waveform with the same 1 ns from 10 to 90%. One regulation deck at tt and 20 mA, rerun from
+   6 to 12 us on one core with each clock, took 103 s against 148 s, with VOUT's 0.5 us averages
+   within 0.6 mV of the trapezoid's. Without the corners the start from zero
    stopped at 0.1 ns at ff_hot (timestep too small at vin_ip, regulation at 1, 10 and 20 mA), so
    the supply ramp carries a point at 1 ns on its own line, whose breakpoint keeps the first
    steps short.

@@ -85,8 +85,8 @@ loop's ringing (37.7% against 23) and the preset's settling (524 ns at ss_cold a
 rows of the repairs that are met include no mode change at 1, 10 and 20 mA at every corner, 1999
 to 2000 kHz at 30 mA, at most 37.0 uA between PFM pulses at 1 mA, LX at most 3.97 V with a cycle
 at the 250 mA limit, at most 2.15 mV of drift of VOUT's mean across the regulation window, and
-crossover of 61.9 to 71.0 kHz with at least 48.6 degrees of margin at every corner. The misses at the crossings of `make crossings` are listed in `doc/crossings.rst`
-and in `signoff/pending`.
+crossover of 61.9 to 71.0 kHz with at least 48.6 degrees of margin at every corner. The misses at
+the crossings of `make crossings` are listed in `doc/crossings.rst` and in `signoff/pending`.
 
 ![Start-up at typical, 5 mA](doc/startup_tt.png)
 
