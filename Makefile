@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/acaboost.toml
 VVP := build/rtl/mode_controller.vvp
+GDS := build/layout/sense_core.gds
 
 .PHONY: all setup rtl test startup layout signoff check crossings pending clean
 
@@ -20,12 +21,14 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # start-up transient at typical, with a plot of VOUT and the inductor current
-startup: setup rtl
+startup: setup rtl layout
 	signoff sim $(CONFIG) startup --corner tt
 	$(PYTHON) scripts/plot_startup.py build/signoff/acaboost.sim.startup/spec/startup/tt/startup.dat doc/startup_tt.png
 
 # sense core GDS from the kit's PCells, with the klayout module of the EDA Python
-layout:
+layout: $(GDS)
+
+$(GDS): layout/sense_core.py
 	$${PYTHON_EXE:-python3} layout/sense_core.py
 
 signoff: rtl layout

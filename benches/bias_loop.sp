@@ -7,7 +7,7 @@ rref ref_source vref 1k
 ven_source en_source 0 {vlogic}
 ren en_source enable 50
 
-xdut enable vref out_ea out_pfm out_zcd out_pwm out_sense out_ramp vin 0 bias
+xdut enable vref out_ea out_pfm out_zcd out_pwm out_sense out_ramp out_entry vin 0 bias
 
 * consumer diodes, one behind an ammeter
 vmeter out_ea load_ea 0
@@ -17,6 +17,7 @@ xload_zcd out_zcd out_zcd 0 0 sg13_hv_nmos w=1u l=2u
 xload_pwm out_pwm out_pwm 0 0 sg13_hv_nmos w=1u l=2u
 xload_sense out_sense out_sense 0 0 sg13_hv_nmos w=1u l=2u
 xload_ramp out_ramp out_ramp 0 0 sg13_hv_nmos w=1u l=2u
+xload_entry out_entry out_entry 0 0 sg13_hv_nmos w=1u l=2u
 
 .control
 save i(vmeter)

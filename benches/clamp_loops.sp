@@ -20,10 +20,10 @@ vfb_high fb_high_source 0 1.25
 rfb_high fb_high_source fb_high 1k
 vfb_low fb_low_source 0 1.15
 rfb_low fb_low_source fb_low 1k
-xlower fb_high vref comp_lower cap_lower preset ibias_lower vin vddl 0 error_amp
+xlower fb_high vref comp_lower cap_lower preset low_clamp_lower ibias_lower vin vddl 0 error_amp
 xlower_compensation comp_lower cap_lower 0 compensation
 xlower_load 0 comp_lower 0 0 sg13_hv_pmos w=4u l=0.4u
-xupper fb_low vref comp_upper cap_upper preset ibias_upper vin vddl 0 error_amp
+xupper fb_low vref comp_upper cap_upper preset low_clamp_upper ibias_upper vin vddl 0 error_amp
 xupper_compensation comp_upper cap_upper 0 compensation
 xupper_load 0 comp_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 

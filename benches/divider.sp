@@ -13,7 +13,7 @@ ibias vin ibias 1u
 vpreset preset 0 0
 
 xdivider vout fb fb_skip fb_start fb_sync 0 fb_divider
-xamplifier fb vref comp cap preset ibias vin vddl 0 error_amp
+xamplifier fb vref comp cap preset low_clamp ibias vin vddl 0 error_amp
 xcompensation comp cap 0 compensation
 
 .control

@@ -19,13 +19,13 @@ fbias_open vin ibias_open vbias_sense 1
 fbias_held vin ibias_held vbias_sense 1
 
 * open loop with its compensation and the PWM comparator gate
-xopen fb vref comp cap preset_off ibias_open vin vddl 0 error_amp
+xopen fb vref comp cap preset_off low_clamp_open ibias_open vin vddl 0 error_amp
 xopen_compensation comp cap 0 compensation
 xopen_load 0 comp 0 0 sg13_hv_pmos w=4u l=0.4u
 
 * comp held at 0.45 V for gm, output current and supply
 vsupply_held vin vin_held 0
-xheld fb vref held held_cap preset_off ibias_held vin_held vddl 0 error_amp
+xheld fb vref held held_cap preset_off low_clamp_held ibias_held vin_held vddl 0 error_amp
 vheld held 0 0.45
 
 * preset from either clamp, comp and cap both at that clamp
@@ -46,10 +46,10 @@ vbias_ramp_sense bias_ramp bias_ramp_top 0
 xbias_ramp_resistor bias_ramp_top 0 0 rppd w=0.5u l=115u b=19
 fbias_upper vin_ramp ibias_upper vbias_ramp_sense 1
 fbias_lower vin_ramp ibias_lower vbias_ramp_sense 1
-xupper fb_low vref comp_upper cap_upper preset ibias_upper vin_upper vddl_ramp 0 error_amp
+xupper fb_low vref comp_upper cap_upper preset low_clamp_upper ibias_upper vin_upper vddl_ramp 0 error_amp
 xupper_compensation comp_upper cap_upper 0 compensation
 xupper_load 0 comp_upper 0 0 sg13_hv_pmos w=4u l=0.4u
-xlower fb_high vref comp_lower cap_lower preset ibias_lower vin_lower vddl_ramp 0 error_amp
+xlower fb_high vref comp_lower cap_lower preset low_clamp_lower ibias_lower vin_lower vddl_ramp 0 error_amp
 xlower_compensation comp_lower cap_lower 0 compensation
 xlower_load 0 comp_lower 0 0 sg13_hv_pmos w=4u l=0.4u
 * comp on either clamp from power-up with fb 50 mV off, kicked to the other clamp for 200 ns
@@ -59,10 +59,10 @@ vfb_ripple_upper fb_ripple_upper_source 0 pwl(0 1.15 1u 1.15 1.002u 1.25 1.2u 1.
 rfb_ripple_upper fb_ripple_upper_source fb_ripple_upper 1k
 fbias_ripple_lower vin_ramp ibias_ripple_lower vbias_ramp_sense 1
 fbias_ripple_upper vin_ramp ibias_ripple_upper vbias_ramp_sense 1
-xripple_lower fb_ripple_lower vref comp_ripple_lower cap_ripple_lower preset_off ibias_ripple_lower vin_ramp vddl_ramp 0 error_amp
+xripple_lower fb_ripple_lower vref comp_ripple_lower cap_ripple_lower preset_off low_clamp_ripple_lower ibias_ripple_lower vin_ramp vddl_ramp 0 error_amp
 xripple_lower_compensation comp_ripple_lower cap_ripple_lower 0 compensation
 xripple_lower_load 0 comp_ripple_lower 0 0 sg13_hv_pmos w=4u l=0.4u
-xripple_upper fb_ripple_upper vref comp_ripple_upper cap_ripple_upper preset_off ibias_ripple_upper vin_ramp vddl_ramp 0 error_amp
+xripple_upper fb_ripple_upper vref comp_ripple_upper cap_ripple_upper preset_off low_clamp_ripple_upper ibias_ripple_upper vin_ramp vddl_ramp 0 error_amp
 xripple_upper_compensation comp_ripple_upper cap_ripple_upper 0 compensation
 xripple_upper_load 0 comp_ripple_upper 0 0 sg13_hv_pmos w=4u l=0.4u
 * cap is held at either clamp until 50 ns before the preset edge, because an .ic does not hold after the sweep

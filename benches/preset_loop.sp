@@ -18,10 +18,10 @@ xbias_resistor bias_top 0 0 rppd w=0.5u l=115u b=19
 fbias_down vin ibias_down vbias_sense 1
 fbias_up vin ibias_up vbias_sense 1
 
-xdown fb vref comp_down cap_down preset ibias_down vin vddl 0 error_amp
+xdown fb vref comp_down cap_down preset low_clamp_down ibias_down vin vddl 0 error_amp
 xdown_compensation comp_down cap_down 0 compensation
 xdown_load 0 comp_down 0 0 sg13_hv_pmos w=4u l=0.4u
-xup fb vref comp_up cap_up preset ibias_up vin vddl 0 error_amp
+xup fb vref comp_up cap_up preset low_clamp_up ibias_up vin vddl 0 error_amp
 xup_compensation comp_up cap_up 0 compensation
 xup_load 0 comp_up 0 0 sg13_hv_pmos w=4u l=0.4u
 

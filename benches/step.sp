@@ -18,15 +18,17 @@ xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 * The divider's middle node starts at its share of VOUT, because its speed-up capacitors otherwise
 * hold fb_start below VREF past the bias wait at ss_cold, and the first step then came from PWM.
 .ic v(vout)=3.0 v(xdut.xanalog.fb_sync)={3.0 * 1.2 / 2.3}
-.save v(vout) i(vmeasure_load)
+.save v(vout) i(vmeasure_load) i(vmeasure_inductor) v(xdut.xanalog.gate_p)
 .tran 10n 58u 5u uic
 
 .control
 run
 let i_load = i(vmeasure_load)
+let i_inductor = i(vmeasure_inductor)
+let gate_p = v(xdut.xanalog.gate_p)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata step.dat vout i_load
+wrdata step.dat vout i_load i_inductor gate_p
 .endc
 .end

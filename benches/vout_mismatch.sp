@@ -1,4 +1,4 @@
-* VOUT set by the error amplifier and by the PFM comparator, through the divider
+* VOUT set by the error amplifier, its lower-clamp flag and the PFM comparator, through the divider
 .include ../cells/fb_divider.spice
 .include ../cells/error_amp.spice
 .include ../cells/compensation.spice
@@ -25,7 +25,7 @@ fbias_comparator vin ibias_comparator vbias_sense 1
 vout_amplifier_source vout_amplifier 0 3.06
 vout_comparator_source vout_comparator 0 3.06
 xamplifier_divider vout_amplifier fb_amplifier amplifier_skip amplifier_start amplifier_sync 0 fb_divider
-xamplifier fb_amplifier vref comp cap preset ibias_amplifier vin vddl 0 error_amp
+xamplifier fb_amplifier vref comp cap preset low_clamp ibias_amplifier vin vddl 0 error_amp
 xcompensation comp cap 0 compensation
 xcomparator_divider vout_comparator fb fb_skip fb_start fb_sync 0 fb_divider
 xcomparator fb fb_skip fb_start fb_sync vref tap tap above ibias_comparator vin vddl 0 pfm_comparator
@@ -39,6 +39,10 @@ meas dc amplifier_vout find v(vout_amplifier) when middle=0 rise=1
 let vout_error_mv = abs(amplifier_vout - 3.0) * 1e3
 let vout_shift_mv = (amplifier_vout - 3.0) * 1e3
 print vout_error_mv vout_shift_mv
+* light-load PWM fires again where the lower-clamp flag falls
+meas dc light_vout find v(vout_amplifier) when v(low_clamp)=0.6 fall=1
+let light_vout_error_mv = abs(light_vout - 3.0) * 1e3
+print light_vout_error_mv
 
 * comparator trip points from both sides, with the amplifier resting on its clamp
 dc vout_comparator_source 3.06 2.94 -0.1m

@@ -1,6 +1,6 @@
 * acaboost analog top, every block as transistors with estimated wire loads
 .subckt acaboost_analog vin lx vout vss vddl vref en fb_top
-+ n_on p_on pwm_en preset tap_1 tap_0 ramp_reset trip zero above
++ n_on p_on pwm_en preset tap_1 tap_0 ramp_reset trip zero above low_clamp above_entry
 
 * power buses, wide stacked metal from pads to the switches
 rlx_bus lx lx_switch 10m
@@ -28,13 +28,15 @@ xpwm comp vsense pwm_en trip ib_pwm vin vddl vss pwm_comparator
 
 * voltage loop
 xdivider fb_top fb fb_skip fb_start fb_sync vss fb_divider
-xamp fb vref comp comp_cap preset ib_ea vin vddl vss error_amp
+xamp fb vref comp comp_cap preset low_clamp ib_ea vin vddl vss error_amp
 xcomp comp comp_cap vss compensation
 xpfm fb fb_skip fb_start fb_sync vref tap_1 tap_0 above ib_pfm vin vddl vss pfm_comparator
+* PWM entry level, the same comparator held on the fb_start tap
+xentry fb_start fb_start fb_start fb_start vref vss vss above_entry ib_entry vin vddl vss pfm_comparator
 xzcd lx_switch vout_switch zero ib_zcd vin vddl vss zcd_comparator
 
 * bias
-xbias en vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp vin vss bias
+xbias en vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry vin vss bias
 
 * wire loads, 0.15 fF/um over the planned route lengths
 cw_gate_n gate_n vss_switch 500f
@@ -55,9 +57,12 @@ cw_ib_zcd ib_zcd vss 45f
 cw_ib_pwm ib_pwm vss 45f
 cw_ib_sense ib_sense vss 45f
 cw_ib_ramp ib_ramp vss 45f
+cw_ib_entry ib_entry vss 45f
 cw_trip trip vss 60f
 cw_zero zero vss 60f
 cw_above above vss 60f
+cw_low_clamp low_clamp vss 60f
+cw_above_entry above_entry vss 60f
 cw_n_on n_on vss 60f
 cw_p_on p_on vss 60f
 cw_pwm_en pwm_en vss 90f

@@ -1,5 +1,5 @@
 * Bias currents from VREF across rppd, with start-up
-.subckt bias enable vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp vin vss
+.subckt bias enable vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry vin vss
 
 * enable to VIN level
 * long weak pull-up, because a 1.2 V enable leaves this PMOS only just off at VIN 1.98 V
@@ -45,6 +45,7 @@ xout_zcd ib_zcd pbias vin vin sg13_hv_pmos w=1u l=4u
 xout_pwm ib_pwm pbias vin vin sg13_hv_pmos w=1u l=4u
 xout_sense ib_sense pbias vin vin sg13_hv_pmos w=1u l=4u
 xout_ramp ib_ramp pbias vin vin sg13_hv_pmos w=1u l=4u
+xout_entry ib_entry pbias vin vin sg13_hv_pmos w=1u l=4u
 
 * start-up
 * sense stays low while no current flows, so xstart charges the driver gate

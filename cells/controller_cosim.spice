@@ -1,15 +1,15 @@
 * Mode controller, co-simulated in Icarus, with its kit input and output buffers
-.subckt controller_cosim clk en trip zero above n_on p_on pwm_en preset tap_1 tap_0 ramp_reset mode_1 mode_0 vddl vss
+.subckt controller_cosim clk en trip zero above low_clamp above_entry n_on p_on pwm_en preset tap_1 tap_0 ramp_reset mode_1 mode_0 vddl vss
 
 * input buffers
 xclk_buffer clk_buffered clk vddl vss sg13g2_buf_1
 xen_buffer en_buffered en vddl vss sg13g2_buf_1
 
 * bridges into the logic; thresholds at mid-rail of the lowest VDDL
-aadc [clk_buffered en_buffered trip zero above] [d_clk d_en d_trip d_zero d_above] logic_in
+aadc [clk_buffered en_buffered trip zero above low_clamp above_entry] [d_clk d_en d_trip d_zero d_above d_low_clamp d_above_entry] logic_in
 .model logic_in adc_bridge in_low=0.54 in_high=0.54 rise_delay=10p fall_delay=10p
 
-acontroller [d_clk d_en d_trip d_zero d_above] [d_n_on d_p_on d_pwm_en d_preset d_tap_1 d_tap_0 d_ramp_reset d_mode_1 d_mode_0] mode_controller_model
+acontroller [d_clk d_en d_trip d_zero d_above d_low_clamp d_above_entry] [d_n_on d_p_on d_pwm_en d_preset d_tap_1 d_tap_0 d_ramp_reset d_mode_1 d_mode_0] mode_controller_model
 .model mode_controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mode_controller.vvp"] delay=100p
 
 * bridges out of the logic

@@ -1,6 +1,6 @@
 * Error amplifier, recycling folded cascode with clamps and preset
-.subckt error_amp fb vref comp cap preset ibias vin vddl vss
-* vddl is not used, the preset input is shifted to VIN inside
+.subckt error_amp fb vref comp cap preset low_clamp ibias vin vddl vss
+* the preset input is shifted to VIN inside, low_clamp leaves on vddl
 
 * bias from the 1 uA input
 xbias_diode ibias ibias vss vss sg13_hv_nmos w=1u l=4u
@@ -80,6 +80,27 @@ xlow_reference low_detect pbias vin vin sg13_hv_pmos w=1u l=8u
 xlow_compensate comp low_detect cap_cmim w=16u l=16u
 * small, as low_detect swings to VSS and the amplifier sinks at most 7 uA
 xlow_pull comp low_detect vin vin sg13_hv_pmos w=4u l=1u
+
+* lower-clamp flag, a half copy of the pull-up against 50 nA
+* The threshold sits at about 100 nA of clamp current, about a millivolt of fb, so that the
+* flag falls within about a microsecond of the amplifier turning to source.
+xflag_copy flag_sense low_detect vin vin sg13_hv_pmos w=2u l=1u
+* The sink has its own 125 nA diode, because a long sink on ibias kicked the amplifier's bias
+* each time the flag fell, and moved comp by 8 mV while it was held at the preset.
+xflag_reference flag_bias pbias vin vin sg13_hv_pmos w=1u l=16u
+xflag_diode flag_bias flag_bias vss vss sg13_hv_nmos w=1u l=2u
+xflag_sink flag_sense flag_bias vss vss sg13_hv_nmos w=0.4u l=2u
+* holds the sense node while the supplies start, when neither device conducts
+xflag_hold flag_sense vss cap_cmim w=4u l=4u
+xflag_invert_p flag_vin_bar flag_sense vin vin sg13_hv_pmos w=0.5u l=0.4u
+xflag_invert_n flag_vin_bar flag_sense vss vss sg13_hv_nmos w=0.3u l=0.45u
+* down to vddl through thick-oxide gates, which see VIN
+xflag_shift_p flag_vddl flag_vin_bar vddl vddl sg13_hv_pmos w=1u l=0.4u
+xflag_shift_n flag_vddl flag_vin_bar vss vss sg13_hv_nmos w=0.5u l=0.45u
+xflag_buffer_p flag_vddl_bar flag_vddl vddl vddl sg13_lv_pmos w=0.5u l=0.13u
+xflag_buffer_n flag_vddl_bar flag_vddl vss vss sg13_lv_nmos w=0.3u l=0.13u
+xflag_out_p low_clamp flag_vddl_bar vddl vddl sg13_lv_pmos w=1u l=0.13u
+xflag_out_n low_clamp flag_vddl_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * upper clamp, PMOS pair against level_high, wide for tail headroom at VIN 1.62 V and -40 C
 xhigh_tail high_tail pbias vin vin sg13_hv_pmos w=1u l=8u

@@ -1,9 +1,10 @@
-// Mode controller of the acaboost boost converter.
-// It divides the 32 MHz clock by 16 into the 2 MHz tick and runs at most one switching cycle a
-// tick, an MN pulse ended by the current trip after blanking or by a step count, then MP until
-// zero current or its step limit. Start-up, PWM and PFM differ in the divider tap they read, in
-// how the pulse ends and in whether MP is driven. Trip and zero end their phases asynchronously,
-// and a held tick starts the next cycle on the first clock edge after zero.
+// Mode controller of the acaboost boost converter. It divides the 32 MHz clock by 16 into the
+// 2 MHz tick and runs at most one switching cycle a tick, an MN pulse ended by the current trip
+// after blanking or by a step count, then MP until zero current or its step limit. Start-up, PWM
+// and PFM differ in the divider tap they read, in how the pulse ends and in whether MP is driven,
+// PWM skips ticks while comp rests on its lower clamp, and PFM hands over to PWM below the entry
+// level. Trip and zero end their phases asynchronously, while the clocked logic reads only
+// synchronised comparator outputs and sampled copies of the phase ends.
 `timescale 1ns / 1ps
 
 module mode_controller (
@@ -12,6 +13,8 @@ module mode_controller (
     input  logic       trip,
     input  logic       zero,
     input  logic       above,
+    input  logic       low_clamp,
+    input  logic       above_entry,
     output logic       n_on,
     output logic       p_on,
     output logic       pwm_en,
@@ -24,14 +27,16 @@ module mode_controller (
   localparam logic [1:0] TAP_FB = 2'd0, TAP_SKIP = 2'd1, TAP_START = 2'd2, TAP_SYNC = 2'd3;
   localparam logic [1:0] MODE_OFF = 2'd0, MODE_START = 2'd1, MODE_PWM = 2'd2, MODE_PFM = 2'd3;
 
-  // bias settles in 1.8 us at ss_cold
+  // 2.25 us, shorter than the 3.3 us in which the bias bench settles at ss_cold
   localparam int BIAS_WAIT_STEPS = 72;
+  // comp's preset settles in 524 ns at ss_cold
+  localparam int PRESET_TICKS = 2;
   localparam int BLANK_STEPS = 2;
   localparam int MAX_ON_STEPS = 14;
   localparam int PFM_ON_STEPS = 3;
   localparam int MIN_P_STEPS = 2;
   localparam int MAX_P_STEPS = 16;
-  localparam int PFM_ENTRY_PULSES = 4;
+  localparam int PFM_WARM_PULSES = 3;
   localparam int PWM_EXIT_SKIPS = 6;
   localparam int PWM_HOLD_TICKS = 24;
 
@@ -57,8 +62,25 @@ module mode_controller (
     else divider <= divider + 4'd1;
   wire tick_now = (divider == 4'd15);
 
+  // comparator synchronisers on the ungated clock
+  logic [1:0] above_sync, low_clamp_sync, above_entry_sync;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      above_sync <= '0;
+      low_clamp_sync <= '0;
+      above_entry_sync <= '0;
+    end else begin
+      above_sync <= {above_sync[0], above};
+      low_clamp_sync <= {low_clamp_sync[0], low_clamp};
+      above_entry_sync <= {above_entry_sync[0], above_entry};
+    end
+  wire above_s = above_sync[1];
+  wire low_clamp_s = low_clamp_sync[1];
+  wire above_entry_s = above_entry_sync[1];
+
   // registers of the gated domain
-  state_t state;
+  // keep Yosys from recoding the state register, which would drop the unused encodings
+  (* fsm_encoding = "none" *) state_t state;
   logic [6:0] wait_count;
   logic [4:0] step;
   logic in_cycle, n_done, n_done_seen, p_done, blank_ok, p_min_ok;
@@ -68,10 +90,14 @@ module mode_controller (
   logic [4:0] pwm_hold;
 
   logic n_clear, p_clear, n_tripped, n_counted, p_zeroed, p_counted;
+  logic n_trip_seen, p_zero_seen;
 
-  // PFM idle runs only the divider, so the gated clock ticks once a tick
+  // PFM idle runs only the divider and the synchronisers, so the gated clock ticks once a tick.
+  // The gate waits for the mode and tap registers to follow the state, which would otherwise lag
+  // a tick behind after entering PFM.
   wire idle = !in_cycle && !n_clear && !p_clear && !tick_pending;
-  wire clock_enable = !(state == PFM && idle && !tick_now);
+  wire settled = (mode == MODE_PFM) && (tap_select == TAP_FB);
+  wire clock_enable = !(state == PFM && idle && settled && !tick_now);
   logic gated_clk;
   clock_gate gate (.clk(clk), .enable(clock_enable), .gated_clk(gated_clk));
 
@@ -103,31 +129,42 @@ module mode_controller (
   assign p_on = in_cycle && n_done && !p_done && cycle_syncs;
   assign ramp_reset = !n_on;
 
+  // phase ends as the clocked logic sees them
+  wire n_end = n_trip_seen || n_counted;
+  wire p_end = p_zero_seen || p_counted;
+
   // comparator reading at a tick, none on a fresh tap
   wire reading_valid = !tap_fresh;
-  wire is_above = reading_valid && above;
-  wire cycle_over = in_cycle && n_done && p_done;
+  wire is_above = reading_valid && above_s;
+  wire pwm_skip = low_clamp_s || is_above;
+  wire cycle_over = in_cycle && n_end && p_end;
   // Start-up's synchronous phase runs in continuous conduction, so a tick may end MP once it
   // has been on for its minimum.
-  wire sync_restart = (state == START_SYNC) && in_cycle && p_min_ok && !p_done;
+  wire sync_restart = (state == START_SYNC) && in_cycle && p_min_ok && !p_end;
   wire can_start = !in_cycle || cycle_over || sync_restart;
   wire tick_fires = (tick_now || tick_pending) && can_start;
 
+  wire state_known = (state == BIAS_WAIT) || (state == START_DIODE) || (state == START_SYNC) ||
+                     (state == START_PRESET) || (state == PWM) || (state == PFM);
+
+  // Unused and unknown states give unknown taps and modes, so that simulation shows them.
   function automatic logic [1:0] tap_of(state_t s);
     case (s)
       BIAS_WAIT, START_SYNC, START_PRESET: tap_of = TAP_START;
       START_DIODE: tap_of = TAP_SYNC;
       PWM: tap_of = TAP_SKIP;
-      default: tap_of = TAP_FB;
+      PFM: tap_of = TAP_FB;
+      default: tap_of = 'x;
     endcase
   endfunction
 
   function automatic logic [1:0] mode_of(state_t s);
     case (s)
+      BIAS_WAIT: mode_of = MODE_OFF;
       START_DIODE, START_SYNC, START_PRESET: mode_of = MODE_START;
       PWM: mode_of = MODE_PWM;
       PFM: mode_of = MODE_PFM;
-      default: mode_of = MODE_OFF;
+      default: mode_of = 'x;
     endcase
   endfunction
 
@@ -141,6 +178,8 @@ module mode_controller (
       p_clear <= 1'b0;
       n_counted <= 1'b0;
       p_counted <= 1'b0;
+      n_trip_seen <= 1'b0;
+      p_zero_seen <= 1'b0;
       n_done_seen <= 1'b0;
       blank_ok <= 1'b0;
       p_min_ok <= 1'b0;
@@ -156,25 +195,57 @@ module mode_controller (
       preset <= 1'b1;
       tap_select <= TAP_FB;
       mode <= MODE_OFF;
+    end else if (!state_known) begin
+      // An unused state closes the cycle and starts again from the bias wait. n_counted keeps
+      // its value and p_counted is set, so that neither switch can glitch on.
+      state <= BIAS_WAIT;
+      wait_count <= '0;
+      step <= '0;
+      in_cycle <= 1'b0;
+      n_clear <= 1'b0;
+      p_clear <= 1'b0;
+      p_counted <= 1'b1;
+      n_trip_seen <= 1'b0;
+      p_zero_seen <= 1'b0;
+      n_done_seen <= 1'b0;
+      blank_ok <= 1'b0;
+      p_min_ok <= 1'b0;
+      tick_pending <= 1'b0;
+      tap_fresh <= 1'b1;
+      cycle_uses_trip <= 1'b0;
+      cycle_syncs <= 1'b0;
+      cycle_pfm <= 1'b0;
+      pulse_run <= '0;
+      skip_history <= '0;
+      pwm_hold <= '0;
+      pwm_en <= 1'b0;
+      preset <= 1'b1;
+      tap_select <= TAP_START;
+      mode <= MODE_OFF;
     end else begin
       n_clear <= 1'b0;
       p_clear <= n_clear;
       if (n_clear) p_counted <= 1'b0;
+      // The zero flop still holds the last cycle's end while n_clear is high.
+      n_trip_seen <= n_tripped;
+      p_zero_seen <= p_zeroed && !n_clear;
       mode <= mode_of(state);
 
       // cycle in progress
+      // The count of MP's steps starts one clock after MN's end reaches the logic, and a trip
+      // reaches it one clock late, so both MP limits compare one step early.
       if (in_cycle) begin
-        if (!n_done && step == (cycle_pfm ? PFM_ON_STEPS - 1 : MAX_ON_STEPS - 1)) n_counted <= 1'b1;
-        if (n_done && !cycle_syncs) p_counted <= 1'b1;
-        if (n_done_seen && !p_done && step == MAX_P_STEPS - 1) p_counted <= 1'b1;
+        if (!n_end && step == (cycle_pfm ? PFM_ON_STEPS - 1 : MAX_ON_STEPS - 1)) n_counted <= 1'b1;
+        if (n_end && !cycle_syncs) p_counted <= 1'b1;
+        if (n_done_seen && !p_end && step == MAX_P_STEPS - 2) p_counted <= 1'b1;
         step <= step + 5'd1;
-        if (!n_done && step == BLANK_STEPS - 1 && cycle_uses_trip) blank_ok <= 1'b1;
-        if (n_done) blank_ok <= 1'b0;
-        n_done_seen <= n_done;
-        if (n_done && !n_done_seen) begin
+        if (!n_end && step == BLANK_STEPS - 1 && cycle_uses_trip) blank_ok <= 1'b1;
+        if (n_end) blank_ok <= 1'b0;
+        n_done_seen <= n_end;
+        if (n_end && !n_done_seen) begin
           step <= '0;
           p_min_ok <= 1'b0;
-        end else if (n_done_seen && step == MIN_P_STEPS - 1) p_min_ok <= cycle_syncs;
+        end else if (n_done_seen && step == MIN_P_STEPS - 2) p_min_ok <= cycle_syncs;
         if (cycle_over) begin
           in_cycle <= 1'b0;
           p_min_ok <= 1'b0;
@@ -187,10 +258,10 @@ module mode_controller (
         wait_count <= wait_count + 7'd1;
         if (wait_count == BIAS_WAIT_STEPS - 1) begin
           // a charged output goes straight to PFM
-          if (above) state <= PFM;
+          if (above_s) state <= PFM;
           else state <= START_DIODE;
-          preset <= above;
-          pwm_en <= !above;
+          preset <= above_s;
+          pwm_en <= !above_s;
           tap_fresh <= 1'b1;
         end
       end
@@ -210,41 +281,44 @@ module mode_controller (
             if (is_above) begin
               state <= START_PRESET;
               preset <= 1'b1;
+              wait_count <= '0;
             end else start_cycle(1'b1, 1'b1, 1'b0);
-          START_PRESET: begin
-            state <= PWM;
-            preset <= 1'b0;
-            skip_history <= '0;
-            pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
-          end
+          START_PRESET:
+            if (wait_count == PRESET_TICKS - 1) begin
+              state <= PWM;
+              preset <= 1'b0;
+              skip_history <= '0;
+              pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
+            end else wait_count <= wait_count + 7'd1;
           // PWM is held for 24 ticks after entry, about two time constants of the voltage loop,
           // because comp leaves the preset above the level of a light load and the first ticks
           // skip while the loop pulls it down.
           PWM: begin
-            skip_history <= {skip_history[6:0], is_above};
+            skip_history <= {skip_history[6:0], pwm_skip};
             if (pwm_hold != 0) pwm_hold <= pwm_hold - 5'd1;
-            if (is_above && pwm_hold == 0 && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
+            if (pwm_skip && pwm_hold == 0 && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
               state <= PFM;
               pwm_en <= 1'b0;
               preset <= 1'b1;
               pulse_run <= '0;
-            end else if (!is_above) start_cycle(1'b1, 1'b1, 1'b0);
+            end else if (!pwm_skip) start_cycle(1'b1, 1'b1, 1'b0);
           end
-          // The sense path warms up from the third pulse of a run and is off again when the
-          // run ends, so PFM idles with it off.
+          // Below the entry level the sense path gets one pulse to warm up before PWM starts.
+          // Above it, the sense path warms up from the third pulse of a run and is off again
+          // when the run ends, so PFM idles with it off.
           PFM:
-            if (!reading_valid || is_above) begin
+            if (!reading_valid || above_s) begin
               pulse_run <= '0;
               pwm_en <= 1'b0;
-            end else if (pulse_run == PFM_ENTRY_PULSES - 1) begin
+            end else if (!above_entry_s && pwm_en) begin
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
               pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
               start_cycle(1'b1, 1'b1, 1'b0);
             end else begin
-              pulse_run <= pulse_run + 2'd1;
-              if (pulse_run == PFM_ENTRY_PULSES - 2) pwm_en <= 1'b1;
+              if (pulse_run != PFM_WARM_PULSES - 1) pulse_run <= pulse_run + 2'd1;
+              if (!above_entry_s || pulse_run == PFM_WARM_PULSES - 1) pwm_en <= 1'b1;
               start_cycle(1'b0, 1'b1, 1'b1);
             end
           default: ;
@@ -262,6 +336,8 @@ module mode_controller (
     in_cycle <= 1'b1;
     n_clear <= 1'b1;
     n_counted <= 1'b0;
+    n_trip_seen <= 1'b0;
+    p_zero_seen <= 1'b0;
     p_min_ok <= 1'b0;
     step <= '0;
     blank_ok <= 1'b0;

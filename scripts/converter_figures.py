@@ -215,6 +215,42 @@ def load_steps(w, low, high):
     return {"droop_mv": droops, "recovery_us": recoveries}
 
 
+def segment_shift(w, earlier, later, tolerance=0.2, span=2e-6):
+    """Difference of VOUT's mean over the last span of a later load segment from that of the
+    earlier segment it directly follows. A segment is a run of samples within tolerance of its
+    load level."""
+    time, load = w["time"], w["i_load"]
+    ends = []
+    for level in (earlier, later):
+        inside = np.abs(load - level) <= tolerance * level
+        edges = np.diff(inside.astype(int))
+        stops = np.nonzero(edges == -1)[0]
+        starts = np.nonzero(edges == 1)[0] + 1
+        if inside[0]:
+            starts = np.concatenate(([0], starts))
+        if inside[-1]:
+            stops = np.append(stops, len(time) - 1)
+        ends.append(list(zip(time[starts], time[stops])))
+    for later_start, later_stop in ends[1]:
+        before = [(a, b) for a, b in ends[0] if 0 <= later_start - b <= 1e-6]
+        if before and later_stop - later_start >= span and before[0][1] - before[0][0] >= span:
+            earlier_stop = before[0][1]
+            return abs(average(time, w["vout"], later_stop - span, later_stop)
+                       - average(time, w["vout"], earlier_stop - span, earlier_stop))
+    raise MeasurementError(f"no {later * 1e3:g} mA segment right after a {earlier * 1e3:g} mA one")
+
+
+def reverse_current(w, level, tolerance=0.2, on_drive=1.0):
+    """Most negative inductor current while MP's gate is driven at least on_drive below VOUT, over
+    the segments at one load level."""
+    time, load = w["time"], w["i_load"]
+    segment = np.abs(load - level) <= tolerance * level
+    conducting = segment & (w["vout"] - w["gate_p"] >= on_drive)
+    if not conducting.any():
+        raise MeasurementError(f"MP never conducts at {level * 1e3:g} mA")
+    return float(w["i_inductor"][conducting].min())
+
+
 def quiescent(w, settle, logic_threshold):
     time = w["time"]
     stop = time[-1]
@@ -298,7 +334,11 @@ def main(argv):
     elif bench == "startup":
         report(startup(load(path, ["vout", "en"]), logic))
     elif bench == "step":
-        report(load_steps(load(path, ["vout", "i_load"]), 0.5e-3, 25e-3))
+        data = load(path, ["vout", "i_load", "i_inductor", "gate_p"])
+        figures = load_steps(data, 0.5e-3, 25e-3)
+        figures["segment_shift_mv"] = 1e3 * segment_shift(data, 25e-3, 5e-3)
+        figures["mp_current_min_ma"] = 1e3 * reverse_current(data, 5e-3)
+        report(figures)
     elif bench == "quiescent":
         report(quiescent(load(path, ["vin", "i_vin", "vout", "i_hold", "vddl", "i_vddl", "n_on", "mode_1", "mode_0"]), 10e-6, logic))
     elif bench == "loop":

@@ -252,6 +252,54 @@ def test_load_steps_need_a_step():
         figures.load_steps({"time": time, "vout": np.full_like(time, 3.0), "i_load": np.full_like(time, 1e-3)}, 0.5e-3, 25e-3)
 
 
+def step_sequence(time):
+    load = np.full_like(time, 0.5e-3)
+    load = np.where((time > 10e-6) & (time < 22.5e-6), 25e-3, load)
+    return np.where((time >= 22.5e-6) & (time < 40e-6), 5e-3, load)
+
+
+@pytest.mark.parametrize("high,low", [(3.000, 3.012), (3.012, 3.000)])
+def test_segment_shift_in_both_orders(high, low):
+    time = np.linspace(0, 45e-6, 45001)
+    load = step_sequence(time)
+    # each level only over the last 2 us of its segment, something else before it
+    vout = np.full_like(time, 2.9)
+    vout = np.where((time > 20.5e-6) & (time < 22.5e-6), high, vout)
+    vout = np.where((time > 38e-6) & (time < 40e-6), low, vout)
+    shift = figures.segment_shift({"time": time, "vout": vout, "i_load": load}, 25e-3, 5e-3)
+    assert shift == pytest.approx(0.012, abs=2e-5)
+
+
+def test_segment_shift_needs_the_sequence():
+    time = np.linspace(0, 45e-6, 45001)
+    load = np.where(time > 10e-6, 25e-3, 0.5e-3)
+    with pytest.raises(figures.MeasurementError):
+        figures.segment_shift({"time": time, "vout": np.full_like(time, 3.0), "i_load": load}, 25e-3, 5e-3)
+
+
+def test_reverse_current_only_while_mp_conducts():
+    time = np.linspace(0, 45e-6, 45001)
+    load = step_sequence(time)
+    vout = np.full_like(time, 3.0)
+    # MP on for 100 ns in each 500 ns, with the current falling to -4 mA at its end; a deeper
+    # dip while MP is off, and one outside the 5 mA segment, must not count
+    phase = np.mod(time, 500e-9)
+    gate_p = np.where(phase < 100e-9, 0.0, 3.0)
+    current = np.where(phase < 100e-9, 20e-3 - 0.24e6 * phase, 0.0)
+    current = np.where((phase > 200e-9) & (phase < 300e-9), -30e-3, current)
+    current = np.where((time > 10e-6) & (time < 11e-6) & (phase < 100e-9), -50e-3, current)
+    w = {"time": time, "vout": vout, "i_load": load, "gate_p": gate_p, "i_inductor": current}
+    assert figures.reverse_current(w, 5e-3) == pytest.approx(-4e-3, abs=0.3e-3)
+
+
+def test_reverse_current_needs_mp_on():
+    time = np.linspace(0, 45e-6, 4501)
+    w = {"time": time, "vout": np.full_like(time, 3.0), "i_load": step_sequence(time),
+         "gate_p": np.full_like(time, 3.0), "i_inductor": np.zeros_like(time)}
+    with pytest.raises(figures.MeasurementError):
+        figures.reverse_current(w, 5e-3)
+
+
 def test_quiescent_current():
     time = np.linspace(0, 30e-6, 3001)
     waveform = {

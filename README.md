@@ -116,30 +116,27 @@ every row, cell and fault that is not met or not built yet, and `make check` pri
 
 ## Run time
 
-The whole sign-off took 28 minutes of wall time and 208 CPU-minutes on 8 cores (`.ci/run` on a
-clean clone, both configurations, acaboost SIGNOFF OPEN with every miss listed and sense_core
-SIGNOFF PASS), within the 220 CPU-minutes that CI may take. The minutes of each bench below are
-the sum over its runs of the time from a run's deck to its last file, taken from the run folders
-of that sign-off, where each ngspice run uses one thread and eight ran at a time. The converter
-benches drive CLK with smooth 1 ns edges, because the corners of a trapezoid clock cost a third
-of each run, and the regulation bench saves only its settled window (30 to 38 us in PWM, 12 to
-48 us at 1 mA).
+The whole sign-off must stay within 220 CPU-minutes, which CI's 120 minutes hold on a machine of
+2 cores. The plan below closes that budget with the views still to come, before their benches
+exist. It starts from the minutes of the clean-clone sign-off of 26614d0 (208 in all), and each
+new or changed run is estimated from the run it most resembles.
 
-| Bench | Runs | Minutes | Longest run, minutes |
+| Bench | Minutes at 26614d0 | Change | Planned minutes |
 |---|---|---|---|
-| regulation | 12 | 90 | 10.4 |
-| loop | 3 | 33 | 11.7 |
-| step | 3 | 33 | 11.3 |
-| startup | 3 | 23 | 7.9 |
-| sense, 30 mismatch samples a corner, extracted core | 93 | 11.5 | 0.1 |
-| vout_mismatch, 30 samples | 30 | 4.4 | 0.2 |
-| error_amp | 3 | 4.1 | 2.8 |
-| zcd, with 30 mismatch samples | 33 | 3.1 | 0.1 |
-| quiescent | 1 | 1.7 | 1.7 |
-| driver | 3 | 1.3 | 0.5 |
-| sense in the sense_core configuration | 3 | 0.4 | 0.1 |
-| bias, preset_loop, pfm_comparator, clamp_loops, pwm_comparator, vin_first, bias_loop, sense_loop, divider | 3 each | 1.5 together | 0.1 |
-| total | | 208 | |
+| regulation | 90 | PWM window 22 to 30 us instead of 30 to 38 us, 1 mA window 12 to 40 us | 72 |
+| loop | 33 | tones at 50 and 100 kHz over 20 us from 20 us | 26 |
+| step | 33 | none, its sequence is the row's | 33 |
+| startup | 23 | ends at 46 us instead of 50 us | 21 |
+| sense, with its mismatch samples | 11.5 | none | 11.5 |
+| vout_mismatch, with the light-load PWM level | 4.4 | one more measure in the same sweep | 4.4 |
+| error_amp, zcd, quiescent, driver, the small benches | 12.1 | vin_first with two VDDL falls | 13 |
+| controller bench, reset test and logic fault | new | Icarus and Yosys, seconds | 0.5 |
+| total of the sign-off as built | 208 | | 181 |
+| model bench, a short 20 mA transistor run at each corner | new | about 5 us of settled PWM a corner | 15 |
+| its circuit fault, which reruns the model bench | new | | 15 |
+| controller through the stock flow | new | | 5 |
+| gate-level controller in the quiescent bench | new | one PFM-idle instance | 3 |
+| total with the model and the flow | | | 219 |
 
 ## Layout of the repository
 
