@@ -48,7 +48,7 @@ module controller_tb;
   real trip_after = 150, trip_glitch_at = -1, trip_glitch_width = 10;
   real zero_after = 100, zero_glitch_at = -1, zero_glitch_width = 10;
 
-  int n_id = 0, p_id = 0, n_count = 0, p_count = 0;
+  int n_count = 0, p_count = 0;
   real n_rise_t = 0, n_fall_t = 0, p_rise_t = 0, p_fall_t = 0, zero_t = 0;
   real n_width = 0, p_width = 0;
   logic n_pwm_en = 1'b0;
@@ -102,7 +102,6 @@ module controller_tb;
   event n_rose, n_fell, p_rose, p_fell;
 
   always @(posedge n_on) begin
-    n_id++;
     n_count++;
     n_rise_t = $realtime;
     n_overdue = 1'b0;
@@ -119,7 +118,6 @@ module controller_tb;
   end
 
   always @(posedge p_on) begin
-    p_id++;
     p_count++;
     p_rise_t = $realtime;
     p_overdue = 1'b0;
@@ -167,7 +165,7 @@ module controller_tb;
     if (mode !== wanted) fail({"mode never reached: ", what});
   endtask
 
-  // state changes, judged one picosecond after each gated edge
+  // state changes, judged one picosecond after each clock edge
   logic [2:0] last_state = BIAS_WAIT;
   logic forcing = 1'b0;
   real preset_entry_t = 0;
@@ -555,8 +553,8 @@ module controller_tb;
     if (mode !== MODE_OFF || preset !== 1'b1 || pwm_en !== 1'b0) fail("outputs not reset by EN");
   endtask
 
-  // Each unused state, forced in PFM idle, in MN's phase and in MP's phase
-  // static, because force takes no automatic variable
+  // An unused state forced in PFM idle, in MN's phase or in MP's phase. The task is static,
+  // because force takes no automatic variable.
   task force_state(input logic [2:0] code, input string where);
     forcing = 1'b1;
     #0.1;
@@ -655,9 +653,9 @@ module controller_tb;
     zero_after = 100;
   endtask
 
-  // A comparator input toggled at an offset from a tick edge, held for one tick
   // A comparator input changed at an offset from the tick edge after next and held for a tick
-  // and a half, so that it is read at one tick, or at two where it changes on a clock edge.
+  // and a half, so that it is read at one tick, or at two where it changes on the clock edge
+  // that the synchroniser samples for the tick before.
   localparam int ABOVE = 0, LOW_CLAMP = 1, ABOVE_ENTRY = 2;
   task automatic pulse_at_offset(input int which, input logic level, input real offset);
     @(tick_edge);
@@ -697,9 +695,9 @@ module controller_tb;
       #(1.5 * TICK);
       drive(ABOVE, 1'b0);
       #(TICK - offset);
-      // six ticks, and each toggle skips one of them, or two where it changes on a clock edge
+      // six ticks, and each toggle skips one of them
       cycles = n_count - count_before;
-      if (cycles != 4 && !(cycles >= 2 && $floor(offset / STEP) == offset / STEP))
+      if (cycles != 4 && !(cycles >= 2 && offset == -2 * STEP))
         fail($sformatf("%0d PWM cycles in six ticks around two skips at %0.3f ns", cycles, offset));
       if (n_width != 150) fail("PWM pulse not ended by trip in the skip sweep");
       if (mode !== MODE_PWM) fail("PWM left on swept skips");
