@@ -37,6 +37,9 @@ module mode_controller (
   localparam int MIN_P_STEPS = 2;
   localparam int MAX_P_STEPS = 16;
   localparam int PFM_WARM_PULSES = 3;
+  // A load just above PFM's capacity at 3.00 V but below it at 2.95 V would otherwise hold PFM
+  // between the two levels with a pulse at every tick.
+  localparam int PFM_ENTRY_PULSES = 16;
   localparam int PWM_EXIT_SKIPS = 6;
   localparam int PWM_HOLD_TICKS = 24;
 
@@ -85,7 +88,7 @@ module mode_controller (
   logic [4:0] step;
   logic in_cycle, n_done, n_done_seen, p_done, blank_ok, p_min_ok;
   logic tick_pending, tap_fresh, cycle_uses_trip, cycle_syncs, cycle_pfm;
-  logic [1:0] pulse_run;
+  logic [4:0] pulse_run;
   logic [7:0] skip_history;
   logic [4:0] pwm_hold;
 
@@ -303,22 +306,22 @@ module mode_controller (
               pulse_run <= '0;
             end else if (!pwm_skip) start_cycle(1'b1, 1'b1, 1'b0);
           end
-          // Below the entry level the sense path gets one pulse to warm up before PWM starts.
-          // Above it, the sense path warms up from the third pulse of a run and is off again
-          // when the run ends, so PFM idles with it off.
+          // Below the entry level, or after 16 pulses in a row, the sense path gets one pulse to
+          // warm up before PWM starts. Otherwise it warms up from the third pulse of a run and is
+          // off again when the run ends, so PFM idles with it off.
           PFM:
             if (!reading_valid || above_s) begin
               pulse_run <= '0;
               pwm_en <= 1'b0;
-            end else if (!above_entry_s && pwm_en) begin
+            end else if ((!above_entry_s || pulse_run == PFM_ENTRY_PULSES) && pwm_en) begin
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
               pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
               start_cycle(1'b1, 1'b1, 1'b0);
             end else begin
-              if (pulse_run != PFM_WARM_PULSES - 1) pulse_run <= pulse_run + 2'd1;
-              if (!above_entry_s || pulse_run == PFM_WARM_PULSES - 1) pwm_en <= 1'b1;
+              if (pulse_run != PFM_ENTRY_PULSES) pulse_run <= pulse_run + 5'd1;
+              if (!above_entry_s || pulse_run >= PFM_WARM_PULSES - 1) pwm_en <= 1'b1;
               start_cycle(1'b0, 1'b1, 1'b1);
             end
           default: ;

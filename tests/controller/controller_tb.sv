@@ -511,6 +511,28 @@ module controller_tb;
     above_entry = 1'b1;
   endtask
 
+  // A run of 16 pulses above the entry level enters PWM at the 17th tick
+  task automatic check_long_run();
+    int run;
+    $display("-- PWM entry after a long PFM run");
+    set_comparators(1'b1, 1'b1, 1'b1);
+    wait_mode(MODE_PFM, 40, "PFM before the long run");
+    wait_ticks(2);
+    #(TICK / 4);
+    above = 1'b0;
+    for (run = 1; run <= 16; run++) begin
+      @(n_rose);
+      @(n_fell);
+      if (mode !== MODE_PFM) fail($sformatf("PFM left at pulse %0d of a run above the entry level", run));
+    end
+    @(n_rose);
+    repeat (2) @(negedge clk);
+    if (mode !== MODE_PWM) fail("PWM not entered after 16 PFM pulses in a row");
+    @(n_fell);
+    expect_near(n_width, 150, "first PWM pulse after a long run");
+    set_comparators(1'b1, 1'b0, 1'b1);
+  endtask
+
   // A run that has warmed the sense path enters PWM at the first tick below the entry level
   task automatic check_warm_entry();
     $display("-- PWM entry with the sense path warm");
@@ -798,6 +820,7 @@ module controller_tb;
     check_pwm_cycles();
     check_pwm_exit();
     check_warm_entry();
+    check_long_run();
     check_enable_low();
     check_unused_states();
     power_up(1'b1);
