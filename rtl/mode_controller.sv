@@ -236,7 +236,9 @@ module mode_controller (
 
       // cycle in progress
       // The count of MP's steps starts one clock after MN's end reaches the logic, and a trip
-      // reaches it one clock late, so both MP limits compare one step early.
+      // reaches it one clock late, so MP's maximum and its minimum after a trip compare one step
+      // early. After a counted MN the minimum stays at 94 ns, because the zero-current comparator
+      // takes about 70 ns to leave its idle state after a short PFM pulse.
       if (in_cycle) begin
         if (!n_end && step == (cycle_pfm ? PFM_ON_STEPS - 1 : MAX_ON_STEPS - 1)) n_counted <= 1'b1;
         if (n_end && !cycle_syncs) p_counted <= 1'b1;
@@ -248,7 +250,8 @@ module mode_controller (
         if (n_end && !n_done_seen) begin
           step <= '0;
           p_min_ok <= 1'b0;
-        end else if (n_done_seen && step == MIN_P_STEPS - 2) p_min_ok <= cycle_syncs;
+        end else if (n_done_seen && step == (n_trip_seen ? MIN_P_STEPS - 2 : MIN_P_STEPS - 1))
+          p_min_ok <= cycle_syncs;
         if (cycle_over) begin
           in_cycle <= 1'b0;
           p_min_ok <= 1'b0;

@@ -337,7 +337,8 @@ module controller_tb;
     zero_after = 5;
     @(p_fell);
     expect_near(n_width, 14 * STEP, "maximum on-time");
-    expect_near(p_width, 2 * STEP, "MP minimum after the maximum on-time");
+    // a counted MN leaves the zero-current comparator about 70 ns to settle, so MP gets 3 steps
+    expect_near(p_width, 3 * STEP, "MP minimum after the maximum on-time");
 
     // MP's minimum after a trip: 62.5 to 94 ns after the asynchronous end of MN
     trip_after = 100;
