@@ -260,6 +260,80 @@ PFM hysteresis of 3.4 mV and 555 ns of delay
    loads was too slow. A 1% switched device, 6/1 um loads, a 2 uA tail and a 1 uA second stage
    give 1 mV and at most 215 ns.
 
+Mode controller
+---------------
+
+Comparator outputs read without a synchroniser
+   above reached 33 flop inputs of the state register, preset, pwm_en and the cycle flags
+   straight from the PFM comparator, so an edge inside a tick's setup window could split the
+   state bits (from START_DIODE to START_PRESET, or to BIAS_WAIT with the wait spent). above,
+   low_clamp and above_entry now pass two flops on the ungated clock before any next-state
+   logic reads them. The 62 ns sit beside 215 to 389 ns of comparator delay.
+
+Phase ends read raw by the clocked logic
+   n_tripped and p_zeroed end n_on and p_on asynchronously, and they also fed 36 flop inputs, so
+   a trip inside a setup window could set n_done_seen while the step counter missed its reset,
+   leaving MP on until step 15. The clocked logic now reads copies sampled once on the clock,
+   cleared when a cycle starts. MP's minimum after a trip still ends 62 to 94 ns after the
+   trip, and a held tick fires on the second clock edge after zero instead of the first, which
+   leaves 23 ns instead of 54 ns of the tick at 30 mA and ss_cold. The regulation bench reads
+   2001 kHz there with no lost tick (single-corner run at ss_cold and 30 mA, extracted core).
+
+MP cut short after a PFM pulse
+   With MP's minimum counted one step shorter after every MN end, a PFM pulse (MN ended by its
+   3-step count) got 62 ns of MP instead of 94 ns. The zero-current comparator leaves its idle
+   state only about 70 ns after such a pulse, so MP was cut while 30 to 60 mA still flowed, LX
+   flew up onto MP's body diode, and the step bench stopped with a timestep too small at
+   48.9 us at tt and 49.3 us at ff_hot. After a counted MN the minimum is 94 ns again, and only
+   after a trip is it counted one step shorter.
+
+Unused states held the switches off
+   The tick's case had an empty default, so the two unused encodings of the state register
+   held both switches off for good, and with EN high from power-up every output stayed unknown
+   in Icarus. An unused state now returns to BIAS_WAIT at the next clock with both switches
+   off, and mode_of gives an unknown mode for it, which the reset test would see. EN low is the
+   reset, and EN must be low while VDDL rises.
+
+Mode and tap a tick late in PFM
+   On entering PFM the clock gate shut before the mode and tap registers had followed the
+   state, so both lagged a whole tick. The gate now waits for them.
+
+Preset cut at 16 clocks
+   START_PRESET lasted one tick (500 ns) while preset_settle reads 524 ns at ss_cold, so PWM
+   began from a comp that still moved. It now lasts two ticks.
+
+Light-load PWM at the skip tap
+   Below 7 to 10 mA a PWM pulse at comp's lower clamp carries more than the load, and PWM
+   skipped only on the fb_skip tap, so VOUT sat at 3.036 to 3.047 V with the error amplifier
+   wound onto its clamp, and the step bench's second step started there and never came back
+   within 1% of its level (12.3 to 12.45 us, the window's length, in the clean-clone sign-off
+   of 26614d0). PWM now skips while the amplifier's lower-clamp flag is high, and fb_skip is
+   only an overvoltage guard. A second copy of the PFM comparator on the fb_start tap enters
+   PWM whenever VOUT falls below 2.95 V.
+
+Lower clamp slow to let go
+   The clamp's detector node sits 0.6 to 0.7 V below VIN while the clamp holds comp, and climbs
+   back at tens of millivolts a microsecond, because only the 0.25 uA tail's imbalance drives
+   it against the 384 fF Miller capacitor. A flag that fell at 50 nA of clamp current fell 3.7
+   to 7.8 us after fb turned by 5 to 2 mV. A detector tail four times larger with a quarter of
+   the Miller capacitor fell only 1.3 times faster and made the clamp ring (52% against 23 in
+   the clamp_loops bench). The flag now compares a half copy of the pull-up with 50 nA, about
+   100 nA of clamp current, and falls 0.75 to 1.1 us after fb turns by 5 to 1 mV. These
+   figures are from single error-amplifier runs at tt outside the sign-off.
+
+Flag hysteresis made the clamp ripple
+   Lowering the detector's reference by 8% while the flag was high, for about 5 mV of
+   hysteresis at comp, moved the clamp itself by those 5 mV at each change of the flag, and
+   comp rippled by 10.8 mV on the clamp against 5, with 1956 ns of preset settling (error_amp
+   bench at tt). The flag has no hysteresis of its own. Its decision is sampled once a tick,
+   and the clamp's release time keeps it from chattering.
+
+Flag sink kicked the amplifier's bias
+   A 0.5 by 40 um sink on ibias set the flag's threshold. Its gate charge moved when the flag
+   fell, which kicked every bias current of the amplifier and moved comp by 8 mV while it was
+   held at the preset (preset_settle 1904 ns, clamp ripple 8.4 mV at tt). The sink now mirrors
+   a 125 nA diode of its own.
+
 Whole converter
 ---------------
 

@@ -37,10 +37,9 @@ module mode_controller (
   localparam int MIN_P_STEPS = 2;
   localparam int MAX_P_STEPS = 16;
   localparam int PFM_WARM_PULSES = 3;
-  localparam int PFM_ENTRY_PULSES = 4;
-  // After a PWM exit, PFM may need a run of pulses to climb from the error amplifier's level to
-  // its own, so a run enters PWM only after this guard and the entry comparator stands alone.
-  localparam int PFM_GUARD_TICKS = 16;
+  // A load just above PFM's capacity at 3.00 V but below it at 2.95 V would otherwise hold PFM
+  // between the two levels with a pulse at every tick.
+  localparam int PFM_ENTRY_PULSES = 16;
   localparam int PWM_EXIT_SKIPS = 6;
   localparam int PWM_HOLD_TICKS = 24;
 
@@ -89,9 +88,9 @@ module mode_controller (
   logic [4:0] step;
   logic in_cycle, n_done, n_done_seen, p_done, blank_ok, p_min_ok;
   logic tick_pending, tap_fresh, cycle_uses_trip, cycle_syncs, cycle_pfm;
-  logic [1:0] pulse_run;
+  logic [4:0] pulse_run;
   logic [7:0] skip_history;
-  logic [4:0] mode_hold;
+  logic [4:0] pwm_hold;
 
   logic n_clear, p_clear, n_tripped, n_counted, p_zeroed, p_counted;
   logic n_trip_seen, p_zero_seen;
@@ -194,7 +193,7 @@ module mode_controller (
       cycle_pfm <= 1'b0;
       pulse_run <= '0;
       skip_history <= '0;
-      mode_hold <= '0;
+      pwm_hold <= '0;
       pwm_en <= 1'b0;
       preset <= 1'b1;
       tap_select <= TAP_FB;
@@ -221,7 +220,7 @@ module mode_controller (
       cycle_pfm <= 1'b0;
       pulse_run <= '0;
       skip_history <= '0;
-      mode_hold <= '0;
+      pwm_hold <= '0;
       pwm_en <= 1'b0;
       preset <= 1'b1;
       tap_select <= TAP_START;
@@ -295,43 +294,39 @@ module mode_controller (
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
-              mode_hold <= 5'(PWM_HOLD_TICKS - 1);
+              pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
             end else wait_count <= wait_count + 7'd1;
           // PWM is held for 24 ticks after entry, about two time constants of the voltage loop,
           // because comp leaves the preset above the level of a light load and the first ticks
           // skip while the loop pulls it down.
           PWM: begin
             skip_history <= {skip_history[6:0], pwm_skip};
-            if (mode_hold != 0) mode_hold <= mode_hold - 5'd1;
-            if (pwm_skip && mode_hold == 0 && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
+            if (pwm_hold != 0) pwm_hold <= pwm_hold - 5'd1;
+            if (pwm_skip && pwm_hold == 0 && count_ones({skip_history[6:0], 1'b1}) >= PWM_EXIT_SKIPS) begin
               state <= PFM;
               pwm_en <= 1'b0;
               preset <= 1'b1;
               pulse_run <= '0;
-              mode_hold <= 5'(PFM_GUARD_TICKS - 1);
             end else if (!pwm_skip) start_cycle(1'b1, 1'b1, 1'b0);
           end
-          // PWM is entered below the entry level, or on the fourth pulse of a run once the guard
-          // after a PWM exit has passed. Below the entry level the sense path gets one pulse to
-          // warm up first; otherwise it warms up from the third pulse of a run and is off again
-          // when the run ends, so PFM idles with it off.
-          PFM: begin
-            if (mode_hold != 0) mode_hold <= mode_hold - 5'd1;
+          // Below the entry level, or after 16 pulses in a row, the sense path gets one pulse to
+          // warm up before PWM starts. Otherwise it warms up from the third pulse of a run and is
+          // off again when the run ends, so PFM idles with it off.
+          PFM:
             if (!reading_valid || above_s) begin
               pulse_run <= '0;
               pwm_en <= 1'b0;
-            end else if (pwm_en && (!above_entry_s || (mode_hold == 0 && pulse_run == PFM_ENTRY_PULSES - 1))) begin
+            end else if ((!above_entry_s || pulse_run == PFM_ENTRY_PULSES) && pwm_en) begin
               state <= PWM;
               preset <= 1'b0;
               skip_history <= '0;
-              mode_hold <= 5'(PWM_HOLD_TICKS - 1);
+              pwm_hold <= 5'(PWM_HOLD_TICKS - 1);
               start_cycle(1'b1, 1'b1, 1'b0);
             end else begin
-              if (pulse_run != PFM_ENTRY_PULSES - 1) pulse_run <= pulse_run + 2'd1;
+              if (pulse_run != PFM_ENTRY_PULSES) pulse_run <= pulse_run + 5'd1;
               if (!above_entry_s || pulse_run >= PFM_WARM_PULSES - 1) pwm_en <= 1'b1;
               start_cycle(1'b0, 1'b1, 1'b1);
             end
-          end
           default: ;
         endcase
       end

@@ -475,17 +475,17 @@ module controller_tb;
     if (n_count != count_before) fail("PFM pulsed with fb above");
     if (pwm_en !== 1'b0) fail("pwm_en high in PFM idle");
 
-    // a run of three stays in PFM, warming the sense path from the third pulse
+    // a run above the entry level stays in PFM, warming the sense path from the third pulse
     zero_after = 40;
     trip_after = 150;
     above = 1'b0;
-    for (run = 1; run <= 3; run++) begin
+    for (run = 1; run <= 8; run++) begin
       @(n_rose);
       #1;
       if (pwm_en !== (run >= 3)) fail($sformatf("pwm_en %b at PFM pulse %0d", pwm_en, run));
       @(n_fell);
       expect_near(n_width, 3 * STEP, "PFM pulse");
-      if (mode !== MODE_PFM) fail("PWM entered on three pulses in a row");
+      if (mode !== MODE_PFM) fail("PWM entered on pulses in a row above the entry level");
     end
     after_tick();
     above = 1'b1;
@@ -512,38 +512,25 @@ module controller_tb;
     above_entry = 1'b1;
   endtask
 
-  // Right after a PWM exit a run above the entry level stays in PFM for the 16-tick guard, and
-  // once the guard has passed the fourth tick of a run enters PWM.
-  task automatic check_guard();
+  // A run of 16 pulses above the entry level enters PWM at the 17th tick
+  task automatic check_long_run();
     int run;
-    $display("-- PFM guard after a PWM exit, then entry on a run of four");
-    trip_after = 150;
-    zero_after = 40;
-    above = 1'b0;
-    for (run = 1; run <= 8; run++) begin
-      @(n_rose);
-      @(n_fell);
-      if (mode !== MODE_PFM) fail($sformatf("PWM entered at pulse %0d of a run inside the guard", run));
-    end
-    after_tick();
-    above = 1'b1;
-    wait_ticks(16);
+    $display("-- PWM entry after a long PFM run");
+    set_comparators(1'b1, 1'b1, 1'b1);
+    wait_mode(MODE_PFM, 40, "PFM before the long run");
+    wait_ticks(2);
     #(TICK / 4);
     above = 1'b0;
-    for (run = 1; run <= 3; run++) begin
+    for (run = 1; run <= 16; run++) begin
       @(n_rose);
       @(n_fell);
-      expect_near(n_width, 3 * STEP, "PFM pulse of a run after the guard");
-      if (mode !== MODE_PFM) fail($sformatf("PWM entered at pulse %0d of a run", run));
+      if (mode !== MODE_PFM) fail($sformatf("PFM left at pulse %0d of a run above the entry level", run));
     end
     @(n_rose);
     repeat (2) @(negedge clk);
-    if (mode !== MODE_PWM || preset !== 1'b0) fail("PWM not entered on the fourth tick of a run");
+    if (mode !== MODE_PWM) fail("PWM not entered after 16 PFM pulses in a row");
     @(n_fell);
-    expect_near(n_width, 150, "first PWM pulse after a run of four");
-    // back to PFM through light-load skips
-    set_comparators(1'b1, 1'b1, 1'b1);
-    wait_mode(MODE_PFM, 40, "PFM after the run of four");
+    expect_near(n_width, 150, "first PWM pulse after a long run");
     set_comparators(1'b1, 1'b0, 1'b1);
   endtask
 
@@ -833,8 +820,8 @@ module controller_tb;
     check_pfm();
     check_pwm_cycles();
     check_pwm_exit();
-    check_guard();
     check_warm_entry();
+    check_long_run();
     check_enable_low();
     check_unused_states();
     power_up(1'b1);
