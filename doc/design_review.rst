@@ -349,3 +349,103 @@ hand. The network built is 48 kohm, 110 pF and 4.5 pF, after D5 and the loop ben
      - margin
      - None. The step bench reads 111.6 mV with 110 pF.
      - ``step`` (row droop)
+
+Review after the drawn core
+---------------------------
+
+The landed netlists, the controller and the sign-off waveforms were read after the sense core
+was drawn, which gave T1 to T7 and T20. The change to light-load PWM and PWM entry was then
+written with its numbers and read by a reviewer who had only that text and the specification,
+working the cases with a cycle-level model of its own, which gave E1 to E5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - T1
+     - above reaches 33 flop inputs unsynchronised, so an edge inside a tick's setup window can
+       split the state bits.
+     - blocks
+     - above, low_clamp and above_entry pass two flops on the ungated clock first.
+     - ``controller`` (inputs swept in phase against the clock)
+   * - T2
+     - A trip inside a setup window sets n_done_seen while the step counter misses its reset,
+       so MP ends only at step 15.
+     - blocks
+     - The clocked logic reads copies of the phase ends sampled once, cleared when a cycle
+       starts, with MP's minimum after a trip counted one step shorter.
+     - ``controller``, ``regulation`` at 30 mA (row switching_frequency_30ma), ``step`` (row
+       mp_reverse_current), ``startup``
+   * - T3
+     - The unused state encodings hold both switches off for good, and with EN high from
+       power-up every output stays unknown.
+     - blocks
+     - Every unused state returns to BIAS_WAIT at the next clock with both switches off. EN
+       must be low while VDDL rises.
+     - ``controller`` (each unused state forced, the reset test on RTL and gates)
+   * - T4
+     - MP stays on when VDDL is lost, and the inductor current reaches -326 mA.
+     - blocks
+     - MP's level shifter is cleared from the bias block's VIN-domain shutdown.
+     - ``vin_first`` (row vddl_loss_current)
+   * - T5
+     - The controller decides at 2.25 us while the bias settles in 3.3 us at ss_cold.
+     - margin
+     - See the design notes on the bias start-up.
+     - ``startup`` (row bias_at_decision)
+   * - T6
+     - Light-load PWM parks VOUT at the skip tap, and the second load step never recovers.
+     - blocks
+     - PWM skips on the error amplifier's lower-clamp flag, fb_skip is only an overvoltage
+       guard, and a second comparator on fb_start enters PWM below 2.95 V.
+     - ``step`` (rows recovery and segment_shift), ``vout_mismatch`` (row
+       vout_light_pwm_mismatch)
+   * - T7
+     - START_PRESET lasts 500 ns while the preset settles in 524 ns at ss_cold.
+     - margin
+     - START_PRESET lasts two ticks.
+     - ``controller``, ``startup``
+   * - T20
+     - ``make startup`` on a fresh clone stops because the layout is not built.
+     - blocks the set-up
+     - Every target builds what it needs.
+     - ``tests/test_make_targets.py`` (dry runs in a clean tree)
+   * - E1
+     - Entered only at 2.95 V, PWM starts from the preset with about 70 mV of error, and at
+       ff_hot the preset alone carries 32 to 35 mA against 25 mA, so VOUT overshoots by 22 to
+       31 mV, at the edge of the 1% band.
+     - margin, blocks with the PFM comparator 6 mV low at ff_hot
+     - Not fixed. A run of four PFM pulses as a second entry (outside a 16-tick guard after a
+       PWM exit) cut the first step's overshoot, but let the 5 mA segment hunt at ff_hot and
+       park at the guard at ss_cold, so it was taken out again. A preset that falls with VIN
+       is the next attempt.
+     - ``step`` at ff_hot (row recovery, pending)
+   * - E2
+     - A flag threshold of 300 to 500 nA of clamp current holds light-load PWM 11 to 18 mV
+       above the amplifier's level.
+     - blocks at 500 nA
+     - The threshold is about 100 nA of clamp current.
+     - ``vout_mismatch`` (row vout_light_pwm_mismatch)
+   * - E3
+     - A load between PFM's capacity at 3.00 V and at 2.95 V holds PFM between the two
+       levels with a pulse at every tick.
+     - margin
+     - 16 PFM pulses in a row also enter PWM.
+     - ``controller``
+   * - E4
+     - The 25 mA segment has not settled when the load falls to 5 mA, and most runs go on to
+       PFM, so the 5 mA segment row compares PFM's level with an unsettled PWM level.
+     - margin
+     - None. The row stays as the specification of the repair asks, judged on those levels.
+     - ``step`` (row segment_shift)
+   * - E5
+     - The smallest PWM pulse carries 2.9 to 3.9 nC, not 3.6 to 5.2, and one pulse moves comp
+       by less than the 5 mV of hysteresis asked, so light-load PWM fires in bursts.
+     - margin
+     - The figures are corrected here. The flag has no hysteresis (see the design notes).
+     - ``step``

@@ -124,19 +124,19 @@ new or changed run is estimated from the run it most resembles.
 | Bench | Minutes at 26614d0 | Change | Planned minutes |
 |---|---|---|---|
 | regulation | 90 | PWM window 22 to 30 us instead of 30 to 38 us, 1 mA window 12 to 40 us | 72 |
-| loop | 33 | tones at 50 and 100 kHz over 20 us from 20 us | 26 |
+| loop | 33 | none, as its lower tone needs the settled window from 26 us | 33 |
 | step | 33 | none, its sequence is the row's | 33 |
-| startup | 23 | ends at 46 us instead of 50 us | 21 |
+| startup | 23 | none, start-up now ends near 39 us at ss_cold | 23 |
 | sense, with its mismatch samples | 11.5 | none | 11.5 |
 | vout_mismatch, with the light-load PWM level | 4.4 | one more measure in the same sweep | 4.4 |
 | error_amp, zcd, quiescent, driver, the small benches | 12.1 | vin_first with two VDDL falls | 13 |
 | controller bench, reset test and logic fault | new | Icarus and Yosys, seconds | 0.5 |
-| total of the sign-off as built | 208 | | 181 |
-| model bench, a short 20 mA transistor run at each corner | new | about 5 us of settled PWM a corner | 15 |
-| its circuit fault, which reruns the model bench | new | | 15 |
+| total of the sign-off as built | 208 | | 190 |
+| model bench, a short 20 mA transistor run at each corner | new | 4 us of PWM after a start from the preset, 16 us a run | 9 |
+| its circuit fault, which reruns the model bench | new | | 9 |
 | controller through the stock flow | new | | 5 |
 | gate-level controller in the quiescent bench | new | one PFM-idle instance | 3 |
-| total with the model and the flow | | | 219 |
+| total with the model and the flow | | | 216 |
 
 ## Layout of the repository
 
