@@ -15,8 +15,8 @@ ven_source en_source 0 pwl(0 0 101u 0 101.001u {vlogic})
 ren_slow en_source en_slow 50
 ren_fast en_source en_fast 50
 
-xslow en_slow vref_slow sea spfm szcd spwm ssense sramp sentry vin_slow 0 bias
-xfast en_fast vref_fast fea fpfm fzcd fpwm fsense framp fentry vin_fast 0 bias
+xslow en_slow vref_slow sea spfm szcd spwm ssense sramp sentry sshutdown vin_slow 0 bias
+xfast en_fast vref_fast fea fpfm fzcd fpwm fsense framp fentry fshutdown vin_fast 0 bias
 
 * consumer diodes behind ammeters
 vslowea sea slea 0

@@ -7,7 +7,7 @@ rref ref_source vref 1k
 ven_source en_source 0 {vlogic}
 ren en_source enable 50
 
-xdut enable vref out_ea out_pfm out_zcd out_pwm out_sense out_ramp out_entry vin 0 bias
+xdut enable vref out_ea out_pfm out_zcd out_pwm out_sense out_ramp out_entry shutdown vin 0 bias
 
 * consumer diodes, one behind an ammeter
 vmeter out_ea load_ea 0

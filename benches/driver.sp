@@ -66,7 +66,7 @@ xslice lx gate_n 0 0 sg13_hv_nmos w=128u l=0.6u ng=64
 cwire_n gate_n 0 0.5p
 
 * MP path
-xshifter_p p_on p_on_high vout_drive vddl 0 level_shifter_p
+xshifter_p p_on 0 p_on_high vout_drive vddl 0 level_shifter_p
 xdriver_p p_on_high gate_p gate_n vout_drive 0 gate_driver_p
 xmp lx gate_p vout power_pmos
 cwire_p gate_p 0 0.5p

@@ -14,15 +14,18 @@ iload vout 0 5m
 
 xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 
-.save v(vout) v(en) i(vmeasure_inductor)
+* One bias output read as its kit device's drain current, so that no meter sits between blocks
+.save v(vout) v(en) i(vmeasure_inductor) v(mode_1) v(mode_0)
+.save @n.xdut.xanalog.xbias.xout_ea.nsg13_hv_pmos[ids]
 .tran 10n 50u uic
 
 .control
 run
 let i_inductor = i(vmeasure_inductor)
+let bias_current = @n.xdut.xanalog.xbias.xout_ea.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata startup.dat vout en i_inductor
+wrdata startup.dat vout en i_inductor mode_1 mode_0 bias_current
 .endc
 .end

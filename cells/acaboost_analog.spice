@@ -17,7 +17,7 @@ xshift_n n_on en n_on_vin vin vddl vss level_shifter_n
 xdrive_n n_on_vin gate_n gate_p vin vout_switch vss_switch gate_driver_n
 
 * MP path from VDDL to VOUT
-xshift_p p_on p_on_vout vout_switch vddl vss level_shifter_p
+xshift_p p_on shutdown p_on_vout vout_switch vddl vss level_shifter_p
 xdrive_p p_on_vout gate_p gate_n vout_switch vss_switch gate_driver_p
 
 * current sense and PWM comparator
@@ -36,7 +36,7 @@ xentry fb_start fb_start fb_start fb_start vref vss vss above_entry ib_entry vin
 xzcd lx_switch vout_switch zero ib_zcd vin vddl vss zcd_comparator
 
 * bias
-xbias en vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry vin vss bias
+xbias en vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry shutdown vin vss bias
 
 * wire loads, 0.15 fF/um over the planned route lengths
 cw_gate_n gate_n vss_switch 500f
@@ -58,6 +58,7 @@ cw_ib_pwm ib_pwm vss 45f
 cw_ib_sense ib_sense vss 45f
 cw_ib_ramp ib_ramp vss 45f
 cw_ib_entry ib_entry vss 45f
+cw_shutdown shutdown vss 60f
 cw_trip trip vss 60f
 cw_zero zero vss 60f
 cw_above above vss 60f

@@ -1,5 +1,5 @@
 * Bias currents from VREF across rppd, with start-up
-.subckt bias enable vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry vin vss
+.subckt bias enable vref ib_ea ib_pfm ib_zcd ib_pwm ib_sense ib_ramp ib_entry shutdown vin vss
 
 * enable to VIN level
 * long weak pull-up, because a 1.2 V enable leaves this PMOS only just off at VIN 1.98 V
@@ -9,6 +9,10 @@ xlevel_n disable enable vss vss sg13_hv_nmos w=1u l=0.45u
 * full-swing inverter, no static current
 xrestore_p enable_vin disable vin vin sg13_hv_pmos w=0.6u l=0.4u
 xrestore_n enable_vin disable vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* shutdown to MP's level shifter, high while EN is low whatever VDDL does
+xshutdown_p shutdown enable_vin vin vin sg13_hv_pmos w=0.6u l=0.4u
+xshutdown_n shutdown enable_vin vss vss sg13_hv_nmos w=0.3u l=0.45u
 
 * reference amplifier, NMOS pair at 1.2 V
 * long input pair in weak inversion for offset and gm
@@ -48,11 +52,13 @@ xout_ramp ib_ramp pbias vin vin sg13_hv_pmos w=1u l=4u
 xout_entry ib_entry pbias vin vin sg13_hv_pmos w=1u l=4u
 
 * start-up
-* sense stays low while no current flows, so xstart charges the driver gate
+* sense stays low while no current flows, so xstart charges the compensation capacitor
 xsense_p sense pbias vin vin sg13_hv_pmos w=1u l=4u
 * weak sink, well under the 1 uA copy above
 xsense_n sense enable_vin vss vss sg13_hv_nmos w=0.15u l=40u
-xstart gate sense vin vin sg13_hv_pmos w=0.3u l=2u
+* Into gate_zero and not the gate, so that the gate does not fall back through the zero resistor
+* when sense lets go. 5 to 10 uA over the supply range, since a stronger one overshoots.
+xstart gate_zero sense vin vin sg13_hv_pmos w=0.3u l=1u
 
 * off state
 xoff_pbias pbias enable_vin vin vin sg13_hv_pmos w=0.6u l=0.4u

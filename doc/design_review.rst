@@ -392,12 +392,12 @@ working the cases with a cycle-level model of its own, which gave E1 to E5.
      - MP stays on when VDDL is lost, and the inductor current reaches -326 mA.
      - blocks
      - MP's level shifter is cleared from the bias block's VIN-domain shutdown.
-     - ``vin_first`` (row vddl_loss_current)
+     - ``vin_first`` (rows vddl_loss_reverse_current and vddl_loss_slow_reverse_current)
    * - T5
      - The controller decides at 2.25 us while the bias settles in 3.3 us at ss_cold.
      - margin
      - See the design notes on the bias start-up.
-     - ``startup`` (row bias_at_decision)
+     - ``startup`` (row bias_at_first_decision), ``bias``
    * - T6
      - Light-load PWM parks VOUT at the skip tap, and the second load step never recovers.
      - blocks

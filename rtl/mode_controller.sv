@@ -27,7 +27,7 @@ module mode_controller (
   localparam logic [1:0] TAP_FB = 2'd0, TAP_SKIP = 2'd1, TAP_START = 2'd2, TAP_SYNC = 2'd3;
   localparam logic [1:0] MODE_OFF = 2'd0, MODE_START = 2'd1, MODE_PWM = 2'd2, MODE_PFM = 2'd3;
 
-  // 2.25 us, shorter than the 3.3 us in which the bias bench settles at ss_cold
+  // 2.25 us, longer than the 1.4 us in which the bias block settles at its worst crossing
   localparam int BIAS_WAIT_STEPS = 72;
   // comp's preset settles in 524 ns at ss_cold
   localparam int PRESET_TICKS = 2;

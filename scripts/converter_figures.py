@@ -181,14 +181,31 @@ def settle_time(time, signal, start, target, tolerance):
     return float(t[last + 1] - start)
 
 
-def startup(w, logic_threshold):
+def first_decision(time, mode, start):
+    """Time of the controller's first decision after start, where its mode first leaves off."""
+    decided = np.nonzero((time > start) & (mode != 0))[0]
+    if len(decided) == 0:
+        raise MeasurementError("the mode never leaves off after enable")
+    return float(time[decided[0]])
+
+
+def startup(w, logic_threshold, settled_span=5e-6):
+    """VOUT's settling and peak from enable, and one bias output's current at the controller's
+    first decision as a share of its mean over the last settled_span of the run."""
     time = w["time"]
     enable = crossings(time, w["en"], logic_threshold, +1)
     if len(enable) != 1:
         raise MeasurementError(f"{len(enable)} enable edges, expected one")
+    decision = first_decision(time, mode_of(w, logic_threshold), enable[0])
+    if decision > time[-1] - settled_span:
+        raise MeasurementError(f"first decision at {decision:.4g} s leaves no settled bias span")
+    settled = average(time, w["bias_current"], time[-1] - settled_span, time[-1])
+    if settled <= 0:
+        raise MeasurementError("the bias current is not positive at the end of the run")
     return {
         "settle_us": 1e6 * settle_time(time, w["vout"], enable[0], 3.0, 0.02 * 3.0),
         "vout_peak_v": float(w["vout"].max()),
+        "bias_at_decision_pct": 100 * float(np.interp(decision, time, w["bias_current"])) / settled,
     }
 
 
@@ -332,7 +349,7 @@ def main(argv):
         data = load(path, REGULATION_COLUMNS)
         report(regulation(data, data["time"][0], logic))
     elif bench == "startup":
-        report(startup(load(path, ["vout", "en"]), logic))
+        report(startup(load(path, ["vout", "en", "mode_1", "mode_0", "bias_current"]), logic))
     elif bench == "step":
         data = load(path, ["vout", "i_load", "i_inductor", "gate_p"])
         figures = load_steps(data, 0.5e-3, 25e-3)

@@ -196,15 +196,66 @@ def test_settle_time_when_never_settled():
     assert figures.settle_time(time, np.full_like(time, 2.5), 1e-6, 3.0, 0.06) == pytest.approx(9e-6)
 
 
-def test_startup_peak_and_settle():
+def startup_waveform(decision=3.25e-6, tau=0.5e-6):
+    # enable at 1 us, one bias output rising to 1 uA, the start-up mode (bits 0 1) from the decision
     time = np.linspace(0, 50e-6, 50001)
     en = np.where(time > 1e-6, 1.2, 0.0)
     ramp = np.clip((time - 1e-6) / 20e-6, 0, 1) * 3.2
     vout = np.where(time < 21e-6, ramp, 3.0 + 0.2 * np.exp(-(time - 21e-6) / 2e-6))
-    result = figures.startup({"time": time, "vout": vout, "en": en}, 0.6)
+    bias = 1e-6 * (1 - np.exp(-(time - 1e-6).clip(0) / tau))
+    return {
+        "time": time, "vout": vout, "en": en, "bias_current": bias,
+        "mode_1": np.zeros_like(time), "mode_0": np.where(time >= decision, 1.2, 0.0),
+    }
+
+
+def test_startup_peak_and_settle():
+    result = figures.startup(startup_waveform(), 0.6)
     assert result["vout_peak_v"] == pytest.approx(3.2, abs=1e-3)
     # above 3.06 until 2 us * ln(0.2 / 0.06) after the peak
     assert result["settle_us"] == pytest.approx(20 + 2 * np.log(0.2 / 0.06), abs=0.01)
+
+
+@pytest.mark.parametrize("decision", [3.25e-6, 1.5e-6])
+def test_bias_at_decision_known_answer(decision):
+    result = figures.startup(startup_waveform(decision=decision), 0.6)
+    # 1 - exp(-(decision - 1 us) / 0.5 us) of the settled 1 uA
+    assert result["bias_at_decision_pct"] == pytest.approx(100 * (1 - np.exp(-(decision - 1e-6) / 0.5e-6)), abs=0.05)
+
+
+def test_bias_at_decision_against_the_settled_current():
+    # half the settled current until 5 us, so a factor of 2 in either reading shows
+    waveform = startup_waveform(decision=2.25e-6)
+    waveform["bias_current"] = np.where(waveform["time"] < 5e-6, 1e-6, 2e-6)
+    assert figures.startup(waveform, 0.6)["bias_at_decision_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_bias_at_decision_takes_the_first_change_from_off():
+    waveform = startup_waveform(decision=1.5e-6)
+    time = waveform["time"]
+    # unknown bits before enable, then start-up, PWM from 20 us (1 0) and PFM from 30 us (1 1)
+    waveform["mode_0"] = np.where((time < 0.5e-6) | ((time >= 1.5e-6) & (time < 20e-6)) | (time >= 30e-6), 1.2, 0.0)
+    waveform["mode_1"] = np.where((time < 0.5e-6) | (time >= 20e-6), 1.2, 0.0)
+    assert figures.startup(waveform, 0.6)["bias_at_decision_pct"] == pytest.approx(100 * (1 - np.exp(-1)), abs=0.05)
+
+
+def test_bias_at_decision_needs_a_decision():
+    waveform = startup_waveform()
+    waveform["mode_0"] = np.zeros_like(waveform["time"])
+    with pytest.raises(figures.MeasurementError):
+        figures.startup(waveform, 0.6)
+
+
+def test_bias_at_decision_needs_a_settled_span_after_it():
+    with pytest.raises(figures.MeasurementError):
+        figures.startup(startup_waveform(decision=48e-6), 0.6)
+
+
+def test_bias_at_decision_needs_a_running_bias():
+    waveform = startup_waveform()
+    waveform["bias_current"] = np.zeros_like(waveform["time"])
+    with pytest.raises(figures.MeasurementError):
+        figures.startup(waveform, 0.6)
 
 
 def dip(time, at, depth, tau):
@@ -375,7 +426,11 @@ def test_command_fails_without_environment(tmp_path):
 
 def test_command_prints_figures(tmp_path):
     time = np.linspace(0, 50e-6, 5001)
-    write(tmp_path / "startup.dat", {"time": time, "vout": np.where(time > 10e-6, 3.0, 1.7), "en": np.where(time > 1e-6, 1.2, 0.0)})
+    write(tmp_path / "startup.dat", {
+        "time": time, "vout": np.where(time > 10e-6, 3.0, 1.7), "en": np.where(time > 1e-6, 1.2, 0.0),
+        "mode_1": np.zeros_like(time), "mode_0": np.where(time > 2e-6, 1.2, 0.0),
+        "bias_current": np.where(time > 3e-6, 1e-6, 0.8e-6),
+    })
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VLOGIC="1.2")
     script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
     result = subprocess.run([sys.executable, script, "startup"], env=environment, capture_output=True, text=True)
@@ -383,3 +438,16 @@ def test_command_prints_figures(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
     assert float(lines["settle_us"]) == pytest.approx(9.0, abs=0.02)
     assert float(lines["vout_peak_v"]) == pytest.approx(3.0)
+    assert float(lines["bias_at_decision_pct"]) == pytest.approx(80.0)
+
+
+def test_startup_command_fails_without_the_bias_current(tmp_path):
+    time = np.linspace(0, 50e-6, 5001)
+    write(tmp_path / "startup.dat", {
+        "time": time, "vout": np.full_like(time, 3.0), "en": np.where(time > 1e-6, 1.2, 0.0),
+        "mode_1": np.zeros_like(time), "mode_0": np.where(time > 2e-6, 1.2, 0.0),
+    })
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VLOGIC="1.2")
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
+    result = subprocess.run([sys.executable, script, "startup"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
