@@ -1,9 +1,9 @@
 * acaboost regulation at a steady load
 .param iload=0.02
-* The window is the saved span. PWM settles from the preset by 22 us. PFM at light load bursts
+* The window is the saved span. PWM settles from the preset by 30 us. PFM at light load bursts
 * about every 4 to 9 us, so its window is longer and opens once VOUT has come down to the first burst.
-.param window_start={iload < 0.005 ? 12u : 22u}
-.param stop_time={iload < 0.005 ? 40u : 30u}
+.param window_start={iload < 0.005 ? 12u : 30u}
+.param stop_time={iload < 0.005 ? 40u : 38u}
 .include ../cells/acaboost.spice
 .include ../cells/acaboost_analog.spice
 .include ../cells/controller_cosim.spice

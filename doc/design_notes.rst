@@ -51,6 +51,17 @@ MN on-resistance
    sense error reaches 10.65% at ss_cold under mismatch. MN stays at 4 mm, and both resistance
    rows stay open with their attempts.
 
+MP held on after VDDL is lost
+   MP's level shifter is a latch that only its VDDL-driven pull-downs can flip. With VDDL gone
+   it held MP on, and the inductor current ran to -311 mA at tt (vin_first with the old
+   shifter). The bias block now brings out a VIN-domain shutdown, high while EN is low, and a
+   1 um NMOS in the shifter pulls the latch's reset side low from it. After a 10 ns fall of
+   VDDL at about 20 mA the most negative inductor current is -11.0 to -14.4 mA over the corners
+   and crossings (vin_first, single runs). During a 1 us fall the held p_on stays a valid
+   command until VDDL is about 0.5 V, where EN leaves the bias block's threshold, so that case
+   still reaches about -200 mA and is open. A clear from VDDL itself would trip no earlier
+   with a pull-up, and would draw current in every MP phase.
+
 Current sense and PWM comparator
 --------------------------------
 
@@ -222,6 +233,15 @@ Preset overshoot with the larger integrator
 Bias loop ringing at ff_hot
    The reference loop rang 27.6% at ff_hot with its 1.8 pF capacitor. 3 pF gives 8.2%.
 
+Bias start-up behind the zero resistor
+   The start-up device charged the reference amplifier's output, while its 3 pF compensation
+   capacitor sat behind the 31 kohm zero resistor. When the start-up let go the gate fell back
+   to the capacitor's voltage, and the amplifier slewed the capacitor on half a unit of tail
+   current, 3.17 us at ss_cold, so the controller's first decision at 2.25 us acted on about
+   half the bias. The start-up device (0.3 by 1 um) now charges the capacitor's node, and the
+   block settles in 1.14 us at tt, 1.30 us at ss_cold and at most 1.40 us at the crossings
+   (bias bench, single runs), inside the 2.25 us wait, with its current and ringing unchanged.
+
 PFM and zero-current comparators
 --------------------------------
 
@@ -310,6 +330,27 @@ Light-load PWM at the skip tap
    of 26614d0). PWM now skips while the amplifier's lower-clamp flag is high, and fb_skip is
    only an overvoltage guard. A second copy of the PFM comparator on the fb_start tap enters
    PWM whenever VOUT falls below 2.95 V.
+
+Overshoot after a late PWM entry
+   Entered only below 2.95 V, PWM starts from the preset with about 70 mV of error. At ff_hot
+   the preset alone carries about 35 mA against the 25 mA step, and the integrator winds up on
+   the large error, so VOUT rose 30 to 45 mV above 3.0 V after the droop, out of the 1% band
+   (step bench at ff_hot, recovery 10.5 and 12.05 us, single run). A run of four PFM pulses as
+   a second entry, outside a 16-tick guard after each PWM exit, started PWM near 2.98 V and
+   gave 3.6 us at tt and 9.2 us after the first step at ff_hot. It also let PFM enter PWM at
+   5 mA at ff_hot, where PFM regulation from a falling VOUT starts with a run of four, and
+   PWM from the preset then parked VOUT at the fb_skip guard. At ss_cold the 5 mA segment
+   stayed in PWM at the guard, because comp winds down from the 25 mA level at about
+   10 mV/us. Both second steps then missed (12.45 us), so the run of four was taken out again.
+   A preset that falls with VIN, near 0.53 V at 1.62 V and 0.42 V at 1.98 V, is the next
+   attempt.
+
+Worst pair of comparator offsets at 1 mA
+   With the PWM entry on the second comparator, PFM can hunt only if the PFM comparator's level
+   falls to the entry level. The regulation bench at 1 mA was run at each corner outside the
+   sign-off with the PFM comparator's level 14 mV low and the entry comparator's 22 mV high at
+   VOUT, the widest spread of the 30 mismatch samples, by sources in series with their VREF
+   inputs. There was no mode change at any corner, with VOUT from 2.982 to 2.995 V.
 
 Lower clamp slow to let go
    The clamp's detector node sits 0.6 to 0.7 V below VIN while the clamp holds comp, and climbs

@@ -396,7 +396,8 @@ working the cases with a cycle-level model of its own, which gave E1 to E5.
    * - T5
      - The controller decides at 2.25 us while the bias settles in 3.3 us at ss_cold.
      - margin
-     - See the design notes on the bias start-up.
+     - The bias block's start-up charges its compensation node, so it settles within 1.4 us
+       at every corner and crossing, inside the 2.25 us wait.
      - ``startup`` (row bias_at_first_decision), ``bias``
    * - T6
      - Light-load PWM parks VOUT at the skip tap, and the second load step never recovers.

@@ -15,19 +15,27 @@ synthesisable SystemVerilog co-simulated in ngspice through d_cosim and Icarus, 
        |                        |                    gate_driver_p     |   1 uF (bench), load
        |                   MN power_nmos             level_shifter_p   |
        |                   sense_core (sense FET,                      fb_divider (four taps)
-       |                   slice, equaliser, park)       |                 |            |
-       |                        | I_L/500            error_amp + compensation   pfm_comparator
-       |                   sense_mirror <- ramp          | comp                 | above
-       |                        | vsense                 |                      |
-       |                   pwm_comparator <--------------+                      |
-       |                        | trip                                          |
-       |   LX, VOUT -> zcd_comparator -- zero                                   |
-       |                        |                                               |
- CLK, EN --------------> mode_controller (SystemVerilog on VDDL) <--------------+
+       |                   slice, equaliser, park)       |                 |          |      |
+       |                        | I_L/500            error_amp + compensation  pfm_comparator
+       |                   sense_mirror <- ramp          | comp  | low_clamp   | above  |
+       |                        | vsense                 |       |             |   entry comparator
+       |                   pwm_comparator <--------------+       |             |   (fb_start)
+       |                        | trip                           |             |        | above_entry
+       |   LX, VOUT -> zcd_comparator -- zero                    |             |        |
+       |                        |                                |             |        |
+ CLK, EN --------------> mode_controller (SystemVerilog on VDDL) <-------------+--------+
                              | n_on -> level_shifter_n -> gate_driver_n -> MN
                              | p_on, pwm_en, preset, tap select, ramp_reset
- bias: VREF across rppd, mirrored to every block
+ bias: VREF across rppd, mirrored to every block, with a VIN-domain shutdown that clears both
+ level shifters while EN is low
 ```
+
+The controller reads every comparator output through two flops on the 32 MHz clock. In PWM it
+skips a tick while the error amplifier's comp rests on its lower clamp (low_clamp), or while VOUT
+is above the fb_skip guard (3.036 V), and it goes to PFM when six of the last eight ticks were
+skipped. PFM fires a 3-step pulse at each tick that reads VOUT below the fb tap, and enters PWM
+when the second comparator reads VOUT below 2.95 V or after 16 pulses in a row. EN low is the
+controller's reset, and EN must be low while VDDL rises.
 
 ## Ports
 
