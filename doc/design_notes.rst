@@ -345,6 +345,13 @@ Overshoot after a late PWM entry
    A preset that falls with VIN, near 0.53 V at 1.62 V and 0.42 V at 1.98 V, is the next
    attempt.
 
+Mode cycling near PFM's capacity at ff_hot
+   At VIN 1.98 V and 10 mA PFM fired at every tick near 2.997 V, the run of 16 pulses entered
+   PWM at 33.3 us, and PWM from the 0.45 V preset, which carries about 35 mA there, took VOUT
+   to 3.048 V (regulation bench at ff_hot and 10 mA, run of 80495d0). With the window at 22 to
+   30 us the same run showed no change, because the cycle is tens of microseconds long. It
+   shares its cause with the overshoot after a late PWM entry and is open.
+
 Worst pair of comparator offsets at 1 mA
    With the PWM entry on the second comparator, PFM can hunt only if the PFM comparator's level
    falls to the entry level. The regulation bench at 1 mA was run at each corner outside the
