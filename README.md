@@ -52,49 +52,61 @@ controller's reset, and EN must be low while VDDL rises.
 
 ## Results
 
-The figures below come from one `.ci/run` of this tree on a clean clone (`make check`, both
-configurations, 8 cores). Every converter bench and both sense-ratio rows simulate the sense
-core extracted from its layout (capacitance only); every other block is its schematic with
-estimated wire loads. Each row is the worst value over the corners tt (1.8 V, 27 C), ss_cold
+The figures below come from one `.ci/run` of f0e1b26 on a clean clone (`make check`, both
+configurations, 8 cores, 34.5 minutes). Every converter bench and both sense-ratio rows simulate
+the sense core extracted from its layout (capacitance only); every other block is its schematic
+with estimated wire loads. Each row is the worst value over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the row names fewer, and "where" names the
 corner and load of that worst value. The controller is co-simulated.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.003 V | tt | met |
-| function, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.003 V | all corners | met |
-| pwm_frequency at 20 mA | 1990 to 2010 kHz | 1999 to 2000 kHz | all corners | met |
+| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.004 V | tt | met |
+| function, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.004 V | all corners | met |
+| pwm_frequency at 20 mA | 1990 to 2010 kHz | 1999.7 to 2000.7 kHz | all corners | met |
 | efficiency_pwm at 20 mA | at least 78% | 83.8% | ss_cold | met |
-| efficiency_pfm at 1 mA | at least 72% | 84.5% | tt | met |
-| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.993 to 3.008 V | ff_hot | met |
-| ripple at 20 and 30 mA (stretch), largest within one period | at most 10 mV | 10.2 mV | ss_cold, 30 mA | missed, stretch |
-| droop, 0.5 to 25 mA | at most 120 mV | 109.5 mV | ss_cold | met |
-| recovery to 1% of the level before the step | at most 10 us | 12.45 us | ss_cold, second step | missed, pending |
+| efficiency_pfm at 1 mA | at least 72% | 84.4% | tt | met |
+| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.991 to 3.008 V | ss_cold and ff_hot | met |
+| ripple at 20 and 30 mA (stretch), largest within one period | at most 10 mV | 10.4 mV | ss_cold, 30 mA | missed, stretch |
+| droop, 0.5 to 25 mA | at most 120 mV | 80.2 mV | ff_hot | met |
+| recovery to 1% of the level before the step | at most 10 us | 12.51 us, not settled within the window | tt, first step | missed, pending |
 | startup_time at 5 mA | at most 40 us | 37.8 us | ss_cold | met |
-| startup_peak | at most 3.3 V | 3.050 V | ff_hot | met |
-| quiescent, VOUT held at 3.03 V | at most 50 uA | 31.8 uA | tt | met without the controller's own power, pending |
+| startup_peak | at most 3.3 V | 3.045 V | ff_hot | met |
+| quiescent, VOUT held at 3.03 V | at most 50 uA | 37.1 uA | tt | met without the controller's own power, pending |
 | sense_ratio at 100 mA | at most 10% | 3.9% | ff_hot | met |
 | sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.1% | ff_hot | met |
 | sense_ratio_extracted (sense_core configuration) | at most 10% | 3.9% | ff_hot | met |
-| loop_phase_margin at 30 mA | at least 45 deg | 55.7 deg | tt | met |
+| loop_phase_margin at 30 mA | at least 45 deg | 52.0 deg | tt | met |
 | sense_loop_phase_margin | at least 45 deg | 55.6 deg | ff_hot | met |
-| bias_startup | at most 5 us | 3.3 us | ss_cold | met |
+| bias_startup | at most 5 us | 1.30 us | ss_cold | met |
+| controller_bench, failed checks (Icarus, zero delay) | none | 0 | | met |
+| controller_reset, unknown outputs on RTL and gates | none | 0 | | met |
 | model_agreement, vout_model, efficiency_light | | | | model not built, pending |
-| controller rows | | | | controller bench and flow not built, pending |
+| controller_routed, controller_setup, controller_hold | | | | flow not built, pending |
+
+Recovery reads 12.51 us after the first step at tt and 10.51 and 12.05 us after the two steps at
+ff_hot, where VOUT rises above the 1% band after PWM starts from the preset. The second step at
+tt recovers in 6.44 us and both steps at ss_cold in 7.52 and 7.94 us. `signoff/pending` gives
+the analysis and the attempts.
 
 The drawn core's own configuration, `signoff/sense_core.toml`, signs off with SIGNOFF PASS: DRC
-with no error, LVS matched, 17,935 um2, and its layout fault caught by LVS. Its layout and the
-resistance of its metal are in `doc/layout.rst`.
+with no error, LVS matched, and its layout fault caught by LVS. Its layout and the resistance of
+its metal are in `doc/layout.rst`.
 
-The project's own rows (block budgets, review cases and the repairs of the first converter) and
-their figures are in `build/signoff/acaboost/spec/table.md` after a run. Those that miss stand in
-`signoff/pending` with their figures: MN's on-resistance (0.85 ohm at tt against 0.5), the preset
-loop's ringing (37.7% against 23) and the preset's settling (524 ns at ss_cold against 500). The
-rows of the repairs that are met include no mode change at 1, 10 and 20 mA at every corner, 1999
-to 2000 kHz at 30 mA, at most 37.0 uA between PFM pulses at 1 mA, LX at most 3.97 V with a cycle
-at the 250 mA limit, at most 2.15 mV of drift of VOUT's mean across the regulation window, and
-crossover of 61.9 to 71.0 kHz with at least 48.6 degrees of margin at every corner. The misses at
-the crossings of `make crossings` are listed in `doc/crossings.rst` and in `signoff/pending`.
+The project's own rows (block budgets, review cases and repairs) and their figures are in
+`build/signoff/acaboost/spec/table.md` after a run. The rows of the controller's repairs that
+are met include 1999.9 to 2000.5 kHz at 30 mA, MP's current at least -3.4 mA while it conducts
+in the step bench's 5 mA segment, -11.0 to -14.4 mA after VDDL falls in 10 ns with MP on,
+99.7% of the bias current at the controller's first decision, at most 42.8 uA between PFM
+pulses at 1 mA, no mode change at 1 and 20 mA, and at most 2.43 mV of drift across the
+regulation window. Those that miss stand in `signoff/pending` with their figures: recovery,
+the step bench's 5 mA segment against its 25 mA segment (32.6 mV at tt against 10), one mode
+change at 10 mA at ff_hot, the loop's margin at ss_cold (40.2 degrees), the light-load PWM and
+PFM levels under mismatch (20.5 and 21.9 mV against 20), the inductor current after a 1 us fall
+of VDDL with MP's command held (-216 mA), MN's on-resistance, the preset loop's ringing and the
+preset's settling. The misses at the crossings of `make crossings` are listed in
+`doc/crossings.rst` and in `signoff/pending`; the crossings have not been rerun since these
+changes.
 
 ![Start-up at typical, 5 mA](doc/startup_tt.png)
 
@@ -125,26 +137,37 @@ every row, cell and fault that is not met or not built yet, and `make check` pri
 ## Run time
 
 The whole sign-off must stay within 220 CPU-minutes, which CI's 120 minutes hold on a machine of
-2 cores. The plan below closes that budget with the views still to come, before their benches
-exist. It starts from the minutes of the clean-clone sign-off of 26614d0 (208 in all), and each
-new or changed run is estimated from the run it most resembles.
+2 cores. The minutes below are the sum over each bench's runs of the time from a run's deck to its
+last file, taken from the run folders of the clean-clone sign-off of f0e1b26, where each ngspice
+run uses one thread and eight ran at a time. The plan written before these changes is beside them.
+It assumed that the regulation and loop windows could open earlier, and neither held: PWM entered
+at 2.95 V drifts by up to 4.7 mV across a 22 to 30 us window (sign-off run of be4f810), and the
+loop's single 40 kHz period needs the settled span from 26 us. The sign-off therefore takes 248
+CPU-minutes against 220, which is open in `signoff/pending`.
 
-| Bench | Minutes at 26614d0 | Change | Planned minutes |
-|---|---|---|---|
-| regulation | 90 | PWM window 22 to 30 us instead of 30 to 38 us, 1 mA window 12 to 40 us | 72 |
-| loop | 33 | none, as its lower tone needs the settled window from 26 us | 33 |
-| step | 33 | none, its sequence is the row's | 33 |
-| startup | 23 | none, start-up now ends near 39 us at ss_cold | 23 |
-| sense, with its mismatch samples | 11.5 | none | 11.5 |
-| vout_mismatch, with the light-load PWM level | 4.4 | one more measure in the same sweep | 4.4 |
-| error_amp, zcd, quiescent, driver, the small benches | 12.1 | vin_first with two VDDL falls | 13 |
-| controller bench, reset test and logic fault | new | Icarus and Yosys, seconds | 0.5 |
-| total of the sign-off as built | 208 | | 190 |
-| model bench, a short 20 mA transistor run at each corner | new | 4 us of PWM after a start from the preset, 16 us a run | 9 |
-| its circuit fault, which reruns the model bench | new | | 9 |
-| controller through the stock flow | new | | 5 |
-| gate-level controller in the quiescent bench | new | one PFM-idle instance | 3 |
-| total with the model and the flow | | | 216 |
+| Bench | Runs | Minutes at 26614d0 | Planned | Minutes | Longest run |
+|---|---|---|---|---|---|
+| regulation | 12 | 90 | 72 | 109.1 | 11.5 |
+| loop | 3 | 33 | 33 | 37.8 | 14.1 |
+| step | 3 | 33 | 33 | 35.3 | 12.1 |
+| startup | 3 | 23 | 23 | 26.3 | 9.3 |
+| sense, 30 mismatch samples a corner | 93 | 11.5 | 11.5 | 15.8 | 0.3 |
+| vout_mismatch, 30 samples | 30 | 4.4 | 4.4 | 6.5 | 0.3 |
+| error_amp | 3 | 4.1 | | 6.0 | 4.5 |
+| zcd, with 30 mismatch samples | 33 | 3.1 | | 3.6 | 0.1 |
+| quiescent | 1 | 1.7 | | 2.3 | 2.3 |
+| vin_first, with the two VDDL falls | 3 | | | 2.2 | 0.9 |
+| driver | 3 | 1.3 | | 1.5 | 0.5 |
+| clamp_loops, preset_loop, bias, pfm_comparator, pwm_comparator, bias_loop, divider, sense_loop | 3 each | 1.5 | | 2.0 | 0.2 |
+| error_amp to sense_loop together | | 12.1 | 13 | 15.6 | |
+| controller bench and reset test | 1 | | 0.5 | 0.03 | 0.03 |
+| total | | 208 | 190 | 248 | |
+
+The views still to come were planned at about 26 more (the model bench 9, its fault's rerun 9,
+the flow 5, the gate-level quiescent instance 3). The regulation runs grew from 7.5 to 9.1
+minutes each on average, and the other converter runs by 7 to 14%. The sense bench, whose
+circuit did not change, took 15.8 minutes against 11.5, so part of the growth is the load of
+eight runs at once rather than the new circuits; the two were not separated.
 
 ## Layout of the repository
 
