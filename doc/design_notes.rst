@@ -297,7 +297,7 @@ Phase ends read raw by the clocked logic
    cleared when a cycle starts. MP's minimum after a trip still ends 62 to 94 ns after the
    trip, and a held tick fires on the second clock edge after zero instead of the first, which
    leaves 23 ns instead of 54 ns of the tick at 30 mA and ss_cold. The regulation bench reads
-   2001 kHz there with no lost tick (single-corner run at ss_cold and 30 mA, extracted core).
+   2000.5 kHz there with no lost tick (clean-clone sign-off of f0e1b26, extracted core).
 
 MP cut short after a PFM pulse
    With MP's minimum counted one step shorter after every MN end, a PFM pulse (MN ended by its
