@@ -93,7 +93,7 @@ tran 0.5n 1230n
 * uniform 0.5 ns steps, so a time is an index (1130 ns is 2260)
 linearize
 let switch_current = i(vmeas_main) + i(vmeas_slice)
-let ratio = 500 * i(vmeas_sense) / switch_current
+let ratio = 750 * i(vmeas_sense) / switch_current
 let vin_current = i(vmeas_vin)
 * sense path off, then enabled with MN off
 let sense_off_ua = mean(vin_current[700,1180]) * 1e6

@@ -19,7 +19,7 @@ xp_stage1 stage1 start_low vin vin sg13_hv_pmos w=10u l=0.4u ng=2
 xn_stage1 stage1 start_low vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 xp_stage2 stage2 stage1 vin vin sg13_hv_pmos w=50u l=0.4u ng=10
 xn_stage2 stage2 stage1 vss vss sg13_hv_nmos w=25u l=0.45u ng=5
-* MN gate is about 20 pF, to be charged from 1.62 V in under 3 ns
+* MN gate is about 30 pF, to be charged from 1.62 V in under 3 ns
 xp_stage3 gate stage2 vin vin sg13_hv_pmos w=300u l=0.4u ng=60
 * fast turn-off, since the LX capacitor in power_pmos sets the LX slew
 xn_stage3 gate stage2 vss vss sg13_hv_nmos w=150u l=0.45u ng=30

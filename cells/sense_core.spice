@@ -16,7 +16,7 @@ xslice4 lx gate vss vss sg13_hv_nmos w=26u l=0.6u ng=13
 xsense4 sense_drain gate sense_source vss sg13_hv_nmos w=2u l=0.6u ng=1
 xslice5 lx gate vss vss sg13_hv_nmos w=26u l=0.6u ng=13
 
-* cascode pass device, 200 uA at 100 mA with little gate drive
+* cascode pass device, 133 uA at 100 mA with little gate drive
 xcascode isense drive sense_drain vss sg13_hv_nmos w=20u l=0.45u ng=4
 
 * enable inverter on the logic rail
@@ -83,6 +83,6 @@ xdrive_off drive disable_vin vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xisense_hold isense enable_vin vin vin sg13_hv_pmos w=1u l=0.4u ng=1
 
 * dominant pole on the cascode gate
-xcompensation drive vss cap_cmim w=11.5e-6 l=11.5e-6
+xcompensation drive vss cap_cmim w=9.8e-6 l=9.8e-6
 
 .ends sense_core

@@ -17,7 +17,7 @@ Block diagram
          |                     MN power_nmos               level_shifter_p   |   (outside), load
          |                     sense_core (sense FET,                        fb_divider
          |                     slice, equaliser, park)          |             |     |      |
-         |                          | I_L/500            error_amp + compensation  pfm_comparator
+         |                          | I_L/750            error_amp + compensation  pfm_comparator
          |                     sense_mirror <- ramp             | comp  | low_clamp   | above
          |                          | vsense                    |       |             | entry comparator
          |                     pwm_comparator <-----------------+       |             | above_entry
@@ -133,8 +133,10 @@ Operating conditions
 EN must be low while VDDL rises, because EN low is the controller's only reset. VIN comes up
 before EN. While EN is low both switches are off and the bias block's VIN-domain shutdown clears
 both level shifters. After EN rises the controller waits 72 clock steps (2.25 us) for the bias,
-then starts with a diode phase at the current limit below 2.3 V, a synchronous phase up to 2.95 V
-and PWM from the preset. A restart with VOUT above 2.3 V skips the diode phase.
+then starts with a diode phase below 2.3 V, in which MN's pulses end at the current trip,
+although the inductor current rises above the 250 mA limit while VOUT is still below VIN. A
+synchronous phase at the current limit follows up to 2.95 V, and then PWM from the preset. A
+restart with VOUT above 2.3 V skips the diode phase.
 
 Electrical characteristics
 --------------------------

@@ -48,8 +48,9 @@ Driver idle current read the LX ring
 
 MN on-resistance
    A 7 mm MN with seven sense fingers meets 0.47 ohm, but V_LX falls to 47 mV at 100 mA and the
-   sense error reaches 10.65% at ss_cold under mismatch. MN stays at 4 mm, and both resistance
-   rows stay open with their attempts.
+   sense error reaches 10.65% at ss_cold under mismatch. MN is now 6 mm for start-up at slow
+   transistors and 85 C (see the note on that stall), which gives 0.554 ohm at tt and 0.496 ohm
+   at ss_cold (driver bench, schematic). The typical row stays open.
 
 MP held on after VDDL is lost
    MP's level shifter is a latch that only its VDDL-driven pull-downs can flip. With VDDL gone
@@ -464,6 +465,56 @@ A restart through the diode phase
    A restart with EN low for 4 us at 20 mA went through start_diode at 250 mA with LX at
    4.47 V. start_diode now waits for one valid reading of the fb_sync tap, so an output still
    above 2.3 V goes straight to start_sync.
+
+Start-up stalled at slow transistors and 85 C
+   At ss, 85 C and VIN 1.62 V (VDDL 1.08 V, wcs passives) the start-up bench never settled, and
+   VOUT had reached only 1.68 V when the 50 us run ended (row startup_time_slow_hot, one run
+   before the repair). With 1.62 V on its gate, 4 mm of MN left triode above about 170 mA there
+   and saturated near 276 mA. As LX rose the sense path ran out of headroom, because isense sits
+   one PMOS diode below VIN and the cascode and the sense FET's drain, held at LX, must fit
+   under it. In one MN pulse from VIN through 2.2 uH at that corner, with comp held at 0.676 V
+   (schematic blocks, extracted sense core), the reading was 8.6% low at 200 mA and 25.6% low at
+   250 mA with LX at 0.66 V, and trip never rose, so every pulse ran its 14 steps.
+
+   MN is now 6 mm (2936 fingers and the 64 of the slice). In the same pulse LX stands at 0.29 V
+   at 250 mA, the reading is 2.4% low there, and trip rises at 229 mA. The sense ratio became
+   750 with the drawn array unchanged, and the mirror became 16 to 3, so that vsense keeps
+   1.6 V/A. The cascode then carries two thirds of its former current, the sense loop rang later
+   into the reading 30 ns after turn-on, and the worst of 30 mismatch samples rose to 9.55% at
+   ff_hot. The loop's capacitor went from 11.5 to 9.8 um a side, which gives 7.07% at worst and
+   55.3 degrees of margin (sense and sense_loop benches, extracted). Sides of 9.4 and 10.2 um gave
+   7.33% and 7.49% (the extracted netlist with its capacitor edited).
+
+   The start-up bench then ran once at each crossing of transistors, temperature and VIN, with
+   VDDL and the passives of the corner named (extracted sense core, controller co-simulated,
+   ``signoff sim`` with ``--at temp=-40,85 --at vdd=1.62,1.98``). Time from EN to 2%, in us:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Transistors, passives, VDDL
+        - -40 C, 1.62 V
+        - -40 C, 1.98 V
+        - 85 C, 1.62 V
+        - 85 C, 1.98 V
+      * - tt, typical, 1.2 V
+        - 32.8
+        - 22.4
+        - 33.4
+        - 23.8
+      * - ss, wcs, 1.08 V
+        - 36.9
+        - 26.8
+        - 39.4
+        - 27.9
+      * - ff, bcs, 1.32 V
+        - 27.5
+        - 19.8
+        - 29.4
+        - 20.9
+
+   VOUT peaked at 3.047 V at most. The slow corner at 85 C and 1.62 V is the slowest, with
+   0.6 us of margin, because its diode phase runs at a trip near 230 mA from VOUT 0.6 V.
 
 Slow tail of the voltage loop
    The integrator zero sat near 8 kHz under the crossover, and VOUT's mean drifted 10 mV across

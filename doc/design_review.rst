@@ -497,3 +497,68 @@ cycles, held ticks and EN pulses, while a model without the step-13 enable diffe
      - margin
      - None in this change. The item stays in ``signoff/pending`` with the estimate beside it.
      - ``quiescent``, controller_power pending
+
+MN width review
+---------------
+
+MN became 6 mm (3000 unit fingers with the slice), so that it stays in triode up to the 250 mA
+limit at slow transistors, 85 C and VIN 1.62 V. The sense ratio became 750 with the drawn array
+unchanged, the sense mirror 16 to 3 so that vsense keeps 1.6 V/A, and the sense loop's capacitor
+144 fF for the lower cascode current. The change was written with its numbers and read by a
+reviewer who had only that text and the specification, and who checked it against DC curves of
+the kit's devices and a cycle model of the power stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - S1
+     - At slow transistors, 85 C and VIN 1.62 V, 4 mm of MN saturated near 276 mA and the sense
+       path lost its headroom, so trip never rose, every pulse ran 14 steps and start-up missed
+       40 us.
+     - blocks
+     - MN is 6 mm.
+     - ``startup`` (row startup_time_slow_hot)
+   * - R1
+     - With MP's gate at VOUT in the dead time, MP conducts in reverse and LX sits about 1.4 to
+       1.6 V above VOUT at 229 mA, which would exceed 4.0 V.
+     - margin
+     - None needed for the rows. The text left out the 160 pF LX capacitor, which holds LX until MP
+       is on, and the driver bench's cycle at the limit stays below 4.0 V. LX in start-up is
+       stated in the datasheet.
+     - ``driver`` (row lx_peak)
+   * - R2
+     - Start-up at the failing corner leaves under 1 us of margin, which a trip 2% lower takes
+       up, and it was first run with the former sense capacitor.
+     - margin
+     - The start-up bench ran at every crossing of supply, temperature and transistors with the
+       144 fF capacitor (see the design notes).
+     - ``startup`` at the crossings
+   * - R3
+     - The single-pulse figures hold comp at 0.676 V, above the 0.65 V clamp.
+     - margin
+     - None. 0.676 V is where start-up leaves comp at that corner.
+     - ``startup``
+   * - R4
+     - MN's resistance at tt is 0.554 ohm against 0.5, which needs about 6.65 mm.
+     - blocks
+     - None in this change. A 7 mm MN lost the sense settling before, and the row stays open.
+     - ``driver`` (row mn_resistance_tt)
+   * - R5
+     - The cascode has about 0.24 V at 229 mA at the failing corner, so a sample that reads 7%
+       low trips where the reading already compresses.
+     - margin
+     - None in this change. A 40 um cascode would give about 0.33 V.
+     - ``startup`` at the crossings
+   * - R6
+     - The sense rows are judged at tt, ss_cold and ff_hot only, and the failing corner reads
+       3.7% low at 100 mA on the single pulse.
+     - margin
+     - None. The sense rows hold at the locked corners, and the start-up crossings exercise the
+       trip at the others.
+     - ``sense``, ``startup`` at the crossings

@@ -171,14 +171,14 @@ and 85 C, against the lowest drain-source voltage of MN at 100 mA over the three
      - process specification, section 2.13, TC1RSMET2 to TC1RSMET5. The kit gives no coefficient
        for vias, so the metal's is applied to them.
    * - MN's drain-source voltage at 100 mA
-     - 76.1 mV (ss_cold)
-     - the sense bench's mn_vds_mv in the same sign-off run, MN on its schematic; 84.6 mV at tt
-       and 87.9 mV at ff_hot
+     - 49.6 mV (ss_cold)
+     - the sense bench's mn_vds_mv in the same sign-off run, MN on its schematic; 55.4 mV at tt
+       and 57.8 mV at ff_hot
 
-At 100 mA each unit finger carries 50 uA, the sense FET 0.2 mA and the slice 3.2 mA. In triode a
-finger's current moves by its drain-source shift over MN's drain-source voltage. A drop on the
+At 100 mA each unit finger carries 33 uA, the sense FET 0.13 mA and the slice 2.1 mA. In triode
+a finger's current moves by its drain-source shift over MN's drain-source voltage. A drop on the
 sense FET's path lowers the ratio by its full share. A drop on the slice's path lowers only the
-slice's part of the switch current, which is 3.2%, and raises the ratio. The two are added
+slice's part of the switch current, which is 2.1%, and raises the ratio. The two are added
 below with no cancellation.
 
 Each finger's Via1, Via2 and the part of its Metal2 strap that every finger has are left out,
@@ -206,81 +206,81 @@ of the net, which puts up to five fingers of a row on one strap.
      - 0.3
      - -5.0
      - -0.62
-     - 50 uA
-     - -31
-     - -0.041
+     - 33 uA
+     - -21
+     - -0.042
    * - Sense source lane, Metal3
      - 1.2 to 4.8
      - 1.2
      - 2.5 (mean)
      - 0.31
-     - 50 uA
-     - 16
-     - 0.020
+     - 33 uA
+     - 11
+     - 0.021
    * - Sense source lane to strap
      -
      -
      - 21 Via3
      - 1.15
-     - 50 uA
-     - 57
-     - 0.075
+     - 33 uA
+     - 38
+     - 0.077
    * - Sense source strap to the pad's vias, Metal4
      - 2.4 to 20.2
      - 2.7
      - 6.6 (mean)
      - 0.82
-     - 50 to 100 uA
-     - 41
-     - 0.054
+     - 33 to 67 uA
+     - 27
+     - 0.055
    * - Sense source strap to pad
      -
      -
      - 72 Via4
      - 0.33
-     - 0.2 mA
-     - 67
-     - 0.088
+     - 0.13 mA
+     - 45
+     - 0.090
    * - Sense source pad to its edge at the join, Metal5
      - 2.9
      - 2.7
      - 1.1
      - 0.13
-     - 0.2 mA
-     - 26
-     - 0.034
+     - 0.13 mA
+     - 17
+     - 0.035
    * - Sense drain strap against a slice finger's, Metal2
      - -1.5
      - 0.3
      - -5.0
      - -0.62
-     - 50 uA
-     - -31
-     - -0.041
+     - 33 uA
+     - -21
+     - -0.042
    * - Sense drain lane, Metal3
      - 1.8 to 4.2
      - 1.2
      - 2.5 (mean)
      - 0.31
-     - 50 uA
-     - 16
-     - 0.020
+     - 33 uA
+     - 11
+     - 0.021
    * - Sense drain lane to strap
      -
      -
      - 21 Via3
      - 1.15
-     - 50 uA
-     - 57
-     - 0.075
+     - 33 uA
+     - 38
+     - 0.077
    * - Sense drain strap from the amplifier's tap, Metal4
      - 4.1 to 18.4
      - 2.7
      - 5.9 (mean)
      - 0.74
-     - 50 to 100 uA
-     - 37
-     - 0.048
+     - 33 to 67 uA
+     - 25
+     - 0.050
    * - lx port to the LX sample
      - 0
      -
@@ -294,85 +294,85 @@ of the net, which puts up to five fingers of a row on one strap.
      - 3.7
      - 1.2
      - 0.15
-     - 1.7 mA
-     - 256
-     - 0.011
+     - 1.1 mA
+     - 171
+     - 0.007
    * - lx bar to strap
      -
      -
      - 21 Via4
      - 1.15
-     - 0.7 mA
-     - 802
-     - 0.034
+     - 0.47 mA
+     - 535
+     - 0.023
    * - lx strap to the top row, Metal4
      - 17.1
      - 1.2
      - 14.2
      - 1.76
-     - 0.4 to 0.2 mA
-     - 516
-     - 0.022
+     - 0.27 to 0.13 mA
+     - 344
+     - 0.015
    * - lx strap to lane
      -
      -
      - 9 Via3
      - 2.67
-     - 0.2 mA
-     - 535
-     - 0.022
+     - 0.13 mA
+     - 357
+     - 0.015
    * - lx lane to the middle finger, Metal3
      - 4.0
      - 1.2
      - 3.3
      - 0.41
-     - 0.15 to 0.05 mA
-     - 39
-     - 0.002
+     - 0.10 to 0.03 mA
+     - 26
+     - 0.001
    * - vss lane from the middle finger, Metal3
      - 5.0
      - 1.2
      - 4.2
      - 0.52
-     - 0.05 to 0.2 mA
-     - 57
+     - 0.03 to 0.13 mA
+     - 38
      - 0.002
    * - vss lane to strap
      -
      -
      - 9 Via3
      - 2.67
-     - 0.25 mA
-     - 668
-     - 0.028
+     - 0.17 mA
+     - 445
+     - 0.019
    * - vss strap from the bottom row, Metal4
      - 18.1
      - 1.2
      - 15.0
      - 1.86
-     - 0.25 to 0.5 mA
-     - 697
-     - 0.029
+     - 0.17 to 0.33 mA
+     - 465
+     - 0.020
    * - vss strap to bar
      -
      -
      - 21 Via4
      - 1.15
-     - 0.9 mA
-     - 1,031
-     - 0.043
+     - 0.6 mA
+     - 687
+     - 0.030
    * - vss bar, inner strap to the vss port, Metal5
      - 8.3
      - 3.7
      - 2.2
      - 0.28
-     - 1.7 mA
-     - 470
-     - 0.020
+     - 1.2 mA
+     - 336
+     - 0.014
 
 The vss bar's current includes 0.2 mA for the core's other devices, above the VIN current of the
-enabled sense path in the results. The sense FET's drops add up to 255 uV, 0.34% of ratio, and
-the slice's middle finger loses 5.1 mV, which raises the ratio by 0.21%. Taken with no
-cancellation the metal's ratio error is 0.55% at most, within the 1% set for it. The level
-above's join adds to the sense FET's share, 0.026% for each 0.1 ohm that the sense current
+enabled sense path in the results. The sense FET's drops add up to 170 uV, 0.34% of ratio, and
+the slice's middle finger loses 3.4 mV, which raises the ratio by 0.15%. Taken with no
+cancellation the metal's ratio error is 0.49% at most, within the 1% set for it. The level
+above's join adds to the sense FET's share, 0.027% for each 0.1 ohm that the sense current
 crosses before it meets the slice's.

@@ -521,8 +521,8 @@ TOP_METAL1 = layout.layer(126, 0)
 drive_level = row_b2.track_y["drive"]
 vss_level = row_b2.track_y["vss"]
 cap_x = spine_right + 3.0
-cap_y = drive_level - 5.75
-place("cmim", {"w": "11.5u", "l": "11.5u"}, cap_x, cap_y)
+cap_y = drive_level - 4.9
+place("cmim", {"w": "9.8u", "l": "9.8u"}, cap_x, cap_y)
 place("via_stack", {"vn_columns": 2, "vn_rows": 2, "vt1_columns": 1, "vt1_rows": 1,
                     "b_layer": "Metal3", "t_layer": "TopMetal1"}, spine_x["drive"], drive_level)
 box(TOP_METAL1, spine_x["drive"], drive_level - 0.82, cap_x + 1.0, drive_level + 0.82)
