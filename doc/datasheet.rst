@@ -103,11 +103,11 @@ The logic is the kit's core devices on VDDL.
      - 1.32 V
      - the logic's operating maximum, as no higher level was simulated
 
-LX is measured against the gate rating, not held to it. The driver bench's LX peak, in the
-characteristics below, lies above the 3.3 V maximum at tt and ff_hot, highest at ff_hot in the
-cycle at the 250 mA limit. MN, the sense core's slice and its sample switch then see that voltage
-from drain to gate. The dead time and MP's turn-off are still to be reworked toward LX at most
-3.3 V.
+LX is measured against the gate rating, not held to it. On the driver bench, whose LX peak is in
+the characteristics below, LX lies above the 3.3 V maximum at tt and ff_hot and is highest at
+ff_hot in the cycle at the 250 mA limit. LX rises higher in the start-up diode phase, where the
+inductor current passes the limit. MN, the sense core's slice and its sample switch see LX from
+drain to gate. The dead time and MP's turn-off are still to be reworked toward LX at most 3.3 V.
 
 Operating conditions
 --------------------
