@@ -476,18 +476,20 @@ Start-up stalled at slow transistors and 85 C
    (schematic blocks, extracted sense core), the reading was 8.6% low at 200 mA and 25.6% low at
    250 mA with LX at 0.66 V, and trip never rose, so every pulse ran its 14 steps.
 
-   MN is now 6 mm (2936 fingers and the 64 of the slice). In the same pulse LX stands at 0.29 V
-   at 250 mA, the reading is 2.4% low there, and trip rises at 229 mA. The sense ratio became
-   750 with the drawn array unchanged, and the mirror became 16 to 3, so that vsense keeps
-   1.6 V/A. The cascode then carries two thirds of its former current, the sense loop rang later
-   into the reading 30 ns after turn-on, and the worst of 30 mismatch samples rose to 9.55% at
-   ff_hot. The loop's capacitor went from 11.5 to 9.8 um a side, which gives 7.07% at worst and
-   55.3 degrees of margin (sense and sense_loop benches, extracted). Sides of 9.4 and 10.2 um gave
-   7.33% and 7.49% (the extracted netlist with its capacitor edited).
+   MN is now 6 mm (2936 fingers and the 64 of the slice). In the same pulse a first cut of 6 mm
+   (2904 fingers, the former capacitor) held LX at 0.29 V at 250 mA, read 2.4% low there, and
+   raised trip at 229 mA. The sense ratio became 750 with the drawn array unchanged, and the
+   mirror became 16 to 3, so that vsense keeps 1.6 V/A. The cascode then carries two thirds of
+   its former current, the sense loop rang later into the reading 30 ns after turn-on, and the
+   worst of 30 mismatch samples rose to 9.55% at ff_hot. The loop's capacitor went from 11.5 to
+   9.8 um a side, which gives 7.07% at worst and 55.3 degrees of margin (sense and sense_loop
+   benches, extracted). Sides of 9.4 and 10.2 um gave 7.33% and 7.49% (the extracted netlist
+   with its capacitor edited).
 
    The start-up bench then ran once at each crossing of transistors, temperature and VIN, with
-   VDDL and the passives of the corner named (extracted sense core, controller co-simulated,
-   ``signoff sim`` with ``--at temp=-40,85 --at vdd=1.62,1.98``). Time from EN to 2%, in us:
+   VDDL and the passives of the corner named, on the circuit of fd531e6 (extracted sense core,
+   controller co-simulated, ``signoff sim`` with ``--at temp=-40,85 --at vdd=1.62,1.98``). Time
+   from EN to 2%, in us:
 
    .. list-table::
       :header-rows: 1
@@ -514,7 +516,10 @@ Start-up stalled at slow transistors and 85 C
         - 20.9
 
    VOUT peaked at 3.047 V at most. The slow corner at 85 C and 1.62 V is the slowest, with
-   0.6 us of margin, because its diode phase runs at a trip near 230 mA from VOUT 0.6 V.
+   0.6 us of margin, because its diode phase runs at a trip near 230 mA from VOUT 0.6 V. In the
+   clean-clone sign-off of fd531e6 two open rows moved against that of 5a0f397: the loop bench's
+   margin fell from 43.7 to 40.3 degrees at ss_cold and from 56.0 to 48.7 at ff_hot, and the
+   step bench's segment shift rose from 30.0 to 33.4 mV at tt. Neither has been analysed.
 
 Slow tail of the voltage loop
    The integrator zero sat near 8 kHz under the crossover, and VOUT's mean drifted 10 mV across

@@ -118,7 +118,7 @@ Results
 -------
 
 Every figure below comes from the sign-off of the sense_core configuration in the clean-clone
-``make check`` of 5a0f397 (``signoff run signoff/sense_core.toml``). The sense bench ran on the
+``make check`` of fd531e6 (``signoff run signoff/sense_core.toml``). The sense bench ran on the
 extracted netlist, which holds wiring capacitance only, with no mismatch.
 
 .. list-table::
@@ -131,15 +131,15 @@ extracted netlist, which holds wiring capacitance only, with no mismatch.
    * - LVS
      - match, 44 devices and 9 ports
    * - Area
-     - 17,935 um2
+     - 17,731 um2
    * - Wiring capacitance
-     - 1,078 fF
+     - 1,077 fF
    * - Sense-ratio error at 100 mA, 30 ns after turn-on, tt, ss_cold, ff_hot
-     - 1.82 %, 0.42 %, 3.88 %
+     - 1.41 %, 2.24 %, 1.71 %
    * - Sense-ratio error at 100 mA, 120 ns after turn-on, tt, ss_cold, ff_hot
-     - 0.15 %, 0.42 %, 0.19 %
+     - 0.10 %, 0.53 %, 0.49 %
    * - VIN current of the sense core, mirror and ramp, enabled with MN off, tt, ss_cold, ff_hot
-     - 145 uA, 157 uA, 147 uA
+     - 146 uA, 158 uA, 148 uA
    * - Layout fault: the top row's sense finger drained into the lx lane
      - caught by LVS
    * - Layout fault: the top row's sense finger sourced into the slice's source lane

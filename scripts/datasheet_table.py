@@ -20,6 +20,8 @@ ROWS = [
     ("recovery", "Recovery to 1%", "0.5 to 25 mA in 100 ns", "transistors"),
     ("startup_time", "Start-up to 2%", "from EN, 5 mA", "transistors"),
     ("startup_peak", "Start-up peak", "from EN, 5 mA", "transistors"),
+    ("startup_time_slow_hot", "Start-up to 2%", "from EN, 5 mA, ss, 85 C, VIN 1.62 V", "transistors"),
+    ("startup_peak_slow_hot", "Start-up peak", "from EN, 5 mA, ss, 85 C, VIN 1.62 V", "transistors"),
     ("quiescent", "Quiescent current", "VOUT held at 3.03 V, tt", "transistors"),
     ("pfm_idle_current", "Input current between PFM pulses", "1 mA", "transistors"),
     ("loop_phase_margin", "Loop phase margin", "30 mA, tt", "transistors"),

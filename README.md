@@ -17,8 +17,8 @@ and operating conditions, the electrical characteristics and the main curves.
 
 ## Results
 
-The figures below come from one `.ci/run` of 5a0f397 on a clean clone (`make check`, both
-configurations, 8 cores, 39.7 minutes). Every converter bench and both sense-ratio rows
+The figures below come from one `.ci/run` of fd531e6 on a clean clone (`make check`, both
+configurations, 8 cores, 44.4 minutes). Every converter bench and both sense-ratio rows
 simulate the sense core extracted from its layout (capacitance only); every other block is its
 schematic with estimated wire loads. Each row is the worst value over the corners tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the row names fewer, and "where"
@@ -26,27 +26,29 @@ names the corner and load of that worst value. The controller is co-simulated.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
-| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.994 to 3.004 V | tt | transistors | met |
-| function, Vout at 20 mA | 2.94 to 3.06 V | 2.993 to 3.004 V | all corners | transistors | met |
-| pwm_frequency at 20 mA | 1990 to 2010 kHz | 2000 to 2001 kHz | all corners | transistors | met |
-| efficiency_pwm at 20 mA | at least 78% | 83.9% | ss_cold | transistors | met |
-| efficiency_pfm at 1 mA | at least 72% | 84.0% | tt | transistors | met |
-| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.992 to 3.008 V | all corners | transistors | met |
-| ripple at 20 and 30 mA (stretch) | at most 10 mV | 10.4 mV | tt, 30 mA | transistors | missed, stretch |
-| droop, 0.5 to 25 mA | at most 120 mV | 82.3 mV | tt | transistors | met |
+| function_tt, Vout at 20 mA | 2.94 to 3.06 V | 2.993 to 3.003 V | tt | transistors | met |
+| function, Vout at 20 mA | 2.94 to 3.06 V | 2.993 to 3.003 V | all corners | transistors | met |
+| pwm_frequency at 20 mA | 1990 to 2010 kHz | 1999.5 to 2001 kHz | all corners | transistors | met |
+| efficiency_pwm at 20 mA | at least 78% | 84.6% | ss_cold | transistors | met |
+| efficiency_pfm at 1 mA | at least 72% | 84.4% | tt | transistors | met |
+| vout at 1 and 30 mA | 2.94 to 3.06 V | 2.993 to 3.009 V | all corners | transistors | met |
+| ripple at 20 and 30 mA (stretch) | at most 10 mV | 10.3 mV | ss_cold, 30 mA | transistors | missed, stretch |
+| droop, 0.5 to 25 mA | at most 120 mV | 81.4 mV | ff_hot | transistors | met |
 | recovery to 1% of the level before the step | at most 10 us | 12.50 us | tt, first step | transistors | missed, pending |
-| startup_time at 5 mA | at most 40 us | 37.4 us | ss_cold | transistors | met |
-| startup_peak | at most 3.3 V | 3.047 V | ff_hot | transistors | met |
-| quiescent, VOUT held at 3.03 V | at most 50 uA | 37.1 uA without the controller | tt | transistors | met without the controller's own power, pending |
-| sense_ratio at 100 mA | at most 10% | 3.9% | ff_hot | extracted | met |
-| sense_ratio_mismatch, 30 samples a corner | at most 10% | 6.3% | ff_hot | extracted | met |
-| sense_ratio_extracted (sense_core configuration) | at most 10% | 3.9% | ff_hot | extracted | met |
-| loop_phase_margin at 30 mA | at least 45 deg | 57.0 deg | tt | transistors | met |
-| sense_loop_phase_margin | at least 45 deg | 55.6 deg | ff_hot | transistors | met |
+| startup_time at 5 mA | at most 40 us | 36.9 us | ss_cold | transistors | met |
+| startup_peak | at most 3.3 V | 3.046 V | ff_hot | transistors | met |
+| startup_time_slow_hot, ss at 85 C and VIN 1.62 V | at most 40 us | 39.4 us | ss, 85 C | transistors | met |
+| startup_peak_slow_hot | at most 3.3 V | 3.011 V | ss, 85 C | transistors | met |
+| quiescent, VOUT held at 3.03 V | at most 50 uA | 37.2 uA without the controller | tt | transistors | met without the controller's own power, pending |
+| sense_ratio at 100 mA | at most 10% | 2.2% | ss_cold | extracted | met |
+| sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.1% | ff_hot | extracted | met |
+| sense_ratio_extracted (sense_core configuration) | at most 10% | 2.2% | ss_cold | extracted | met |
+| loop_phase_margin at 30 mA | at least 45 deg | 58.5 deg | tt | transistors | met |
+| sense_loop_phase_margin | at least 45 deg | 55.3 deg | tt | transistors | met |
 | bias_startup | at most 5 us | 1.30 us | ss_cold | transistors | met |
-| model_agreement, efficiency at 20 mA | at most 3 points | 0.55 points | ss_cold | model | met |
-| vout_model, 0.1 to 30 mA | 2.94 to 3.06 V | 2.992 to 3.011 V | ff_hot and ss_cold | model | met |
-| efficiency_light at 0.1 mA (stretch) | at least 55% | 70.5% | ff_hot | model | met |
+| model_agreement, efficiency at 20 mA | at most 3 points | 0.44 points | ff_hot | model | met |
+| vout_model, 0.1 to 30 mA | 2.94 to 3.06 V | 2.992 to 3.037 V | ff_hot, 10 mA highest | model | met |
+| efficiency_light at 0.1 mA (stretch) | at least 55% | 70.6% | ff_hot | model | met |
 | controller_bench, failed checks | none | 0 | Icarus, RTL and model | logic | met |
 | controller_reset, unknown outputs | none | 0 | RTL and gates | logic | met |
 | controller_routed, violations | none | 6 density rules | stock flow | routed | missed, pending |
@@ -61,7 +63,10 @@ typical Liberty: 32.8 uW, or 18.2 uA over VIN, in the same run. That puts the qu
 near 55 uA against 50, which stays open as controller_power.
 
 The project's own rows (block budgets, review cases and repairs) and their figures are in
-`build/signoff/acaboost/spec/table.md` after a run. Those that miss stand in `signoff/pending`
+`build/signoff/acaboost/spec/table.md` after a run. Two of them, in the table above, hold
+start-up to its limits at slow transistors, 85 C and VIN 1.62 V, where MN has the least drive.
+Start-up was also run once at each crossing of tt, ss and ff with -40 and 85 C and VIN 1.62 and
+1.98 V, which `doc/design_notes.rst` gives. Those that miss stand in `signoff/pending`
 with their figures: the step bench's 5 mA segment against its 25 mA segment, one mode change at
 10 mA at ff_hot, the loop's margin at ss_cold, the light-load PWM and PFM levels under mismatch,
 the inductor current after a slow fall of VDDL, MN's on-resistance, the preset loop's ringing and
@@ -103,33 +108,34 @@ every row, cell and fault that is not met or not built yet, and `make check` pri
 
 The whole sign-off must stay within 220 CPU-minutes, which CI's 120 minutes hold on a machine of
 2 cores. The minutes below are the sum over each bench's runs of the time from a run's deck to its
-last file, taken from the run folders of two clean-clone sign-offs, where each ngspice run uses
-one thread and eight ran at a time. The same decks ran about a fifth slower in the later run, so
-the measure moves with the machine's state. At 5a0f397 the sign-off took 257 CPU-minutes against
-220, which is open in `signoff/pending`.
+last file, taken from the run folders of clean-clone sign-offs, where each ngspice run uses one
+thread and eight ran at a time. The same decks ran about a fifth slower at 5a0f397 than at
+205c429, so the measure moves with the machine's state. At fd531e6 the sign-off took 270
+CPU-minutes against 220, which is open in `signoff/pending`.
 
-| Bench | Runs | Minutes at 8a402bc | Minutes at 205c429 | Minutes at 5a0f397 | Longest run |
+| Bench | Runs at fd531e6 | Minutes at 205c429 | Minutes at 5a0f397 | Minutes at fd531e6 | Longest run at fd531e6 |
 |---|---|---|---|---|---|
-| regulation | 12 | 115.1 | 82.5 | 101.7 | 11.7 |
-| loop | 3 | 42.1 | 31.5 | 39.4 | 14.3 |
-| step | 3 | 35.6 | stopped at tt | 30.1 | 10.4 |
-| startup | 3 | 25.9 | 19.9 | 23.6 | 8.1 |
-| sense, 30 mismatch samples a corner | 93 | 15.8 | 13.4 | 15.7 | 0.3 |
-| model | 3 | | 5.8 | 8.1 | 2.7 |
-| error_amp | 3 | 6.7 | 5.9 | 7.0 | 5.2 |
-| vout_mismatch, 30 samples | 30 | 7.1 | 5.3 | 6.8 | 0.3 |
-| zcd, with 30 mismatch samples | 33 | 4.6 | 3.3 | 3.5 | 0.1 |
-| controller_flow | 1 | | 2.7 | 3.3 | 3.3 |
-| vin_first | 3 | 2.4 | 2.1 | 2.5 | 0.9 |
-| quiescent | 1 | 1.9 | 1.7 | 2.1 | 2.1 |
-| driver | 3 | 1.7 | 1.6 | 1.7 | 0.7 |
-| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.2 | 2.4 | 0.4 |
-| faults' reruns (model, bias, controller, layout) | | 0.2 | 5.2 | 8.8 | 2.6 |
-| total | | 261 | 202 | 257 | |
+| regulation | 12 | 82.5 | 101.7 | 100.7 | 11.3 |
+| loop | 3 | 31.5 | 39.4 | 42.1 | 14.7 |
+| startup | 4 | 19.9 | 23.6 | 34.5 | 9.0 |
+| step | 3 | stopped at tt | 30.1 | 31.3 | 10.6 |
+| sense, 30 mismatch samples a corner | 93 | 13.4 | 15.7 | 15.8 | 0.3 |
+| model | 3 | 5.8 | 8.1 | 7.8 | 2.9 |
+| error_amp | 3 | 5.9 | 7.0 | 7.2 | 5.4 |
+| vout_mismatch, 30 samples | 30 | 5.3 | 6.8 | 6.7 | 0.3 |
+| zcd, with 30 mismatch samples | 33 | 3.3 | 3.5 | 4.0 | 0.2 |
+| controller_flow | 1 | 2.7 | 3.3 | 3.3 | 3.3 |
+| vin_first | 3 | 2.1 | 2.5 | 2.4 | 0.8 |
+| quiescent | 1 | 1.7 | 2.1 | 2.2 | 2.2 |
+| driver | 3 | 1.6 | 1.7 | 1.7 | 0.6 |
+| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.4 | 2.8 | 0.5 |
+| faults' reruns (model, bias, controller, layout) | | 5.2 | 8.8 | 7.3 | 2.2 |
+| total | | 202 | 257 | 270 | |
 
-The converter decks now take ngspice's default reltol of 1e-3 over the configuration's 5e-4,
-which took about a quarter off a converter run, and the step deck adds a 1 pS shunt at every
-node. The run of 205c429 stopped its step bench at tt, so its total lacks most of that run.
+The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.62 V, 9.0 minutes
+at fd531e6. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
+5e-4, which took about a quarter off a converter run, and the step deck adds a 1 pS shunt at
+every node. The run of 205c429 stopped its step bench at tt, so its total lacks most of that run.
 
 ## Layout of the repository
 
