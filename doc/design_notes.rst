@@ -483,8 +483,8 @@ Start-up stalled at slow transistors and 85 C
    its former current, the sense loop rang later into the reading 30 ns after turn-on, and the
    worst of 30 mismatch samples rose to 9.55% at ff_hot. The loop's capacitor went from 11.5 to
    9.8 um a side, which gives 7.07% at worst and 55.3 degrees of margin (sense and sense_loop
-   benches, extracted). Sides of 9.4 and 10.2 um gave 7.33% and 7.49% (the extracted netlist
-   with its capacitor edited).
+   benches, extracted). On the 2904-finger first cut, sides of 9.4, 9.8 and 10.2 um gave 7.33%,
+   6.55% and 7.49% (the extracted netlist with its capacitor edited).
 
    The start-up bench then ran once at each crossing of transistors, temperature and VIN, with
    VDDL and the passives of the corner named, on the circuit of fd531e6 (extracted sense core,
