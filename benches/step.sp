@@ -8,10 +8,13 @@
 
 * output capacitor and a load stepped from PFM; the second step follows 17 us of 5 mA
 * so that comp starts from its lower clamp
+* The third step comes 6 us after a settled 25 mA burst, while the hand-over to PFM still
+* holds VOUT above its PFM level.
 cout vout cout_node 1u
 rcout cout_node 0 5m
 vmeasure_load vout load_node 0
-iload load_node 0 pwl(0 0.5m 10u 0.5m 10.1u 25m 22.5u 25m 22.6u 5m 40u 5m 40.1u 0.5m 45.5u 0.5m 45.6u 25m)
+iload load_node 0 pwl(0 0.5m 10u 0.5m 10.1u 25m 22.5u 25m 22.6u 5m 40u 5m 40.1u 0.5m 45.5u 0.5m 45.6u 25m
++ 66u 25m 66.1u 0.5m 72u 0.5m 72.1u 25m)
 
 xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 
@@ -24,7 +27,7 @@ xdut vin_pin lx vout 0 vddl vref clk en vout mode_1 mode_0 acaboost
 * With it alone the typical run stopped at 13.3 us with timestep too small at the entry
 * comparator's tail, and 1 pS from every node to ground carries it through.
 .option reltol=1e-3 rshunt=1e12
-.tran 10n 58u 5u uic
+.tran 10n 84.2u 5u uic
 
 .control
 run

@@ -164,7 +164,7 @@ Start-up and load step
    :alt: VOUT and the inductor current from EN at typical, 5 mA
 
 .. image:: step_tt.png
-   :alt: VOUT, the load and the inductor current over the two load steps at typical
+   :alt: VOUT, the load and the inductor current over the three load steps at typical
 
 Sense core layout
 -----------------

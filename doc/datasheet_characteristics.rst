@@ -1,7 +1,7 @@
 .. This table is written by scripts/datasheet_table.py from a sign-off run's values.
    Do not edit it by hand.
 
-Every figure is from clean-clone sign-off of fd531e6. Transistors means the converter's benches, with the sense
+Every figure is from clean-clone sign-off of fd531e6, with the step bench's rows from single runs of its present deck on the same circuit. Transistors means the converter's benches, with the sense
 core extracted from its layout and every other block on its schematic with estimated wire
 loads. Minimum and maximum are taken over the corners tt, ss_cold and ff_hot and any
 mismatch samples of the row. A row with no figure was not measured in that run.
@@ -98,15 +98,15 @@ mismatch samples of the row. A row with no figure was not measured in that run.
      - at most 10
      - transistors
    * - Droop
-     - 0.5 to 25 mA in 100 ns
+     - 0.5 to 25 mA in 100 ns, from PFM and 6 us after a 25 mA burst
      - 74.64
-     - 77.73 to 78.81
-     - 81.37
+     - 77.73 to 119.4
+     - 126.2
      - mV
      - at most 120
      - transistors
    * - Recovery to 1%
-     - 0.5 to 25 mA in 100 ns
+     - 0.5 to 25 mA in 100 ns, from PFM and 6 us after a 25 mA burst
      - 6.402
      - 6.402 to 12.5
      - 12.5

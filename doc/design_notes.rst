@@ -613,6 +613,38 @@ Recovery from the skip level
    the PFM comparator's offset adds to it. The step bench's second step shows the case, which
    stays open.
 
+Droop after a burst
+   A step that came 6 us after a settled 25 mA burst drooped 126.2 mV at ss_cold, 119.4 mV at tt
+   and 111.6 mV at ff_hot against 120 (single step runs, the step bench's third step, extracted
+   sense core). No step of the bench had followed a burst before. VOUT stood at 3.041 to
+   3.047 V before the step. A shorter deck with the same sequence at ss_cold, with the
+   comparators and the mode saved, showed why. When the load falls, PWM runs on for a few cycles
+   with comp still at the 25 mA level, each adding about 10 mV, until the PFM comparator on the
+   fb_skip guard trips. At small overdrive it tripped 0.9 us after VOUT first passed 3.036 V,
+   and one more cycle landed. PFM holds that level, and 0.5 mA drains it at 0.5 mV/us. On the
+   next step PFM carries about 12 mA of inductor current at ss_cold, VOUT falls through 2.95 V
+   at 12 to 13 mV/us, the entry comparator falls about 0.7 us later, and the controller reads it
+   at the next tick. Nothing is delivered from the end of the last PFM pulse to the first PWM
+   pulse's turn-off, and VOUT bottoms at 2.92 V whatever level it started from.
+
+   Three attempts ran, each as one step run a corner on a copy of the design. Entering PWM at the
+   first clock that reads the entry comparator low, between ticks, gave 118.05 mV at ss_cold,
+   but segment_shift at ss_cold rose from 9.36 to 10.93 mV, and the runs at tt (at the entry)
+   and ff_hot stopped with timestep too small. Adding a warm-up rule (pwm_en high since the tick
+   before) and the entry level at 2.955 V gave 112.2 mV at ss_cold and 105.8 mV at tt, but at
+   ss_cold the guard skipped only five ticks after the 25 to 5 mA fall, so PWM went on at 5 mA
+   with -18.9 mA in MP, and the runs at ff_hot (step) and ss_cold (loop, a time reversal in the
+   co-simulation) stopped. The entry level at 2.955 V alone gave 114.3 mV at ss_cold and
+   109.3 mV at tt, with segment_shift at ss_cold at 10.62 mV, and the run at ff_hot stopped at
+   13.35 us. That run went through with the configuration's reltol of 5e-4 over 20 us. The
+   entry level at 2.958 V left PWM on at 5 mA at ss_cold as well. None of the three is built,
+   and the row stays open with its figure and these records in ``signoff/acaboost.toml``.
+
+   The guard and the entry level sit 86 mV apart, which the error amplifier's offset (sigma
+   8.8 mV at VOUT) and the two comparators' offsets (6.1 mV each) do not let close. The room
+   left is in the two comparators' delays and the tick, and in the PWM exit, which needs six
+   skipped ticks before VOUT drains back under the guard.
+
 Sign-off over its CPU time
    The clean-clone sign-off of 8a402bc summed 261 CPU-minutes of run folders against 220, and
    the converter benches took 219 of them. In each run about 83% of the time is the models'

@@ -562,3 +562,22 @@ the kit's devices and a cycle model of the power stage.
      - None. The sense rows hold at the locked corners, and the start-up crossings exercise the
        trip at the others.
      - ``sense``, ``startup`` at the crossings
+
+Entry review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - E1
+     - A step after a burst starts near 3.047 V, and entry between ticks at 2.955 V leaves under
+       9 mV at ss_cold, which comparator offsets take.
+     - margin
+     - None built. Each attempt broke a held row.
+     - ``step`` (row droop_after_burst)

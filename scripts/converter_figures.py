@@ -209,16 +209,30 @@ def startup(w, logic_threshold, settled_span=5e-6):
     }
 
 
+def follows_burst(w, rise, falls, low, high, tolerance=0.2, edge=100e-9):
+    """Whether the load fell straight from high to low before this rising step and stayed low."""
+    time, load = w["time"], w["i_load"]
+    earlier = falls[falls < rise]
+    if len(earlier) == 0:
+        return False
+    fall = earlier[-1]
+    before = float(np.interp(fall - edge, time, load))
+    between = load[window(time, fall + edge, rise - edge)]
+    return (abs(before - high) <= tolerance * high and len(between) > 0
+            and bool(np.all(np.abs(between - low) <= tolerance * low)))
+
+
 def load_steps(w, low, high):
     """Droop below the level before each rising load step, and the time until VOUT stays within 1%
-    of that level, which an integrating loop returns to."""
+    of that level, which an integrating loop returns to. The droops of steps that follow a burst
+    with only the low load between are also given apart."""
     time = w["time"]
     midpoint = (low + high) / 2
     rises = crossings(time, w["i_load"], midpoint, +1)
     falls = crossings(time, w["i_load"], midpoint, -1)
     if len(rises) == 0:
         raise MeasurementError("no load step found")
-    droops, recoveries = [], []
+    droops, recoveries, after_burst = [], [], []
     for rise in rises:
         later = falls[falls > rise]
         end = later[0] if len(later) else time[-1]
@@ -227,9 +241,11 @@ def load_steps(w, low, high):
         before = average(time, w["vout"], rise - 2e-6, rise)
         during = window(time, rise, end)
         droops.append(1e3 * (before - float(w["vout"][during].min())))
+        if follows_burst(w, rise, falls, low, high):
+            after_burst.append(droops[-1])
         recovery = settle_time(time[during], w["vout"][during], rise, before, 0.01 * before)
         recoveries.append(1e6 * recovery)
-    return {"droop_mv": droops, "recovery_us": recoveries}
+    return {"droop_mv": droops, "recovery_us": recoveries, "droop_after_burst_mv": after_burst}
 
 
 def segment_shift(w, earlier, later, tolerance=0.2, span=2e-6):
@@ -353,6 +369,8 @@ def main(argv):
     elif bench == "step":
         data = load(path, ["vout", "i_load", "i_inductor", "gate_p"])
         figures = load_steps(data, 0.5e-3, 25e-3)
+        if not figures["droop_after_burst_mv"]:
+            raise MeasurementError("no load step follows a burst")
         figures["segment_shift_mv"] = 1e3 * segment_shift(data, 25e-3, 5e-3)
         figures["mp_current_min_ma"] = 1e3 * reverse_current(data, 5e-3)
         report(figures)

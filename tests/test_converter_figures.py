@@ -271,6 +271,8 @@ def test_load_steps_in_both_orders(first, second):
     vout = 3.0 + dip(time, 10e-6, first, 1e-6) + dip(time, 40e-6, second, 1e-6)
     result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
     assert result["droop_mv"] == pytest.approx([1e3 * first, 1e3 * second], rel=1e-3)
+    # the second step follows the first burst with only the low load between
+    assert result["droop_after_burst_mv"] == pytest.approx([1e3 * second], rel=1e-3)
     # recovery: depth * x * e^(1-x) = 0.03 beyond the peak
     for depth, recovery in zip((first, second), result["recovery_us"]):
         x = np.linspace(1, 20, 200001)
@@ -295,6 +297,22 @@ def test_recovery_never_reached_reads_the_whole_span():
     vout = np.where(time < 10e-6, 3.04, 3.0)
     result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
     assert result["recovery_us"] == pytest.approx([30.0], abs=0.01)
+
+
+@pytest.mark.parametrize("burst_first", [True, False])
+def test_only_a_step_straight_after_a_burst_counts(burst_first):
+    # one step follows 25 mA then 0.5 mA, the other 25 mA then 5 mA then 0.5 mA
+    time = np.linspace(0, 80e-6, 80001)
+    load = np.full_like(time, 0.5e-3)
+    load = np.where((time > 5e-6) & (time < 20e-6), 25e-3, load)
+    load = np.where((time > 20e-6) & (time < 30e-6) & (not burst_first), 5e-3, load)
+    load = np.where((time > 36e-6) & (time < 50e-6), 25e-3, load)
+    load = np.where((time > 50e-6) & (time < 60e-6) & burst_first, 5e-3, load)
+    load = np.where(time > 66e-6, 25e-3, load)
+    vout = 3.0 + dip(time, 36e-6, 0.07, 1e-6) + dip(time, 66e-6, 0.11, 1e-6)
+    result = figures.load_steps({"time": time, "vout": vout, "i_load": load}, 0.5e-3, 25e-3)
+    assert result["droop_mv"][1:] == pytest.approx([70.0, 110.0], rel=1e-3)
+    assert result["droop_after_burst_mv"] == pytest.approx([70.0 if burst_first else 110.0], rel=1e-3)
 
 
 def test_load_steps_need_a_step():
@@ -451,3 +469,32 @@ def test_startup_command_fails_without_the_bias_current(tmp_path):
     script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
     result = subprocess.run([sys.executable, script, "startup"], env=environment, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def step_bench_waveform(burst_at_end):
+    # the deck's load sequence, with or without its last burst
+    time = np.linspace(0, 82e-6, 82001)
+    load = step_sequence(time)
+    load = np.where(time > 45.5e-6, 25e-3, load)
+    if burst_at_end:
+        load = np.where((time > 62e-6) & (time < 68e-6), 0.5e-3, load)
+    vout = 3.0 + dip(time, 10e-6, 0.08, 1e-6) + dip(time, 45.5e-6, 0.06, 1e-6) + dip(time, 68e-6, 0.125, 1e-6)
+    return {"time": time, "vout": vout, "i_load": load, "i_inductor": np.full_like(time, 0.01),
+            "gate_p": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("burst_at_end", [True, False])
+def test_step_command_needs_a_step_after_a_burst(tmp_path, burst_at_end):
+    write(tmp_path / "step.dat", step_bench_waveform(burst_at_end))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VLOGIC="1.2")
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "converter_figures.py")
+    result = subprocess.run([sys.executable, script, "step"], env=environment, capture_output=True, text=True)
+    if not burst_at_end:
+        assert result.returncode != 0
+        return
+    assert result.returncode == 0
+    lines = [line.split(" = ") for line in result.stdout.strip().splitlines()]
+    droops = [float(value) for name, value in lines if name == "droop_mv"]
+    after_burst = [float(value) for name, value in lines if name == "droop_after_burst_mv"]
+    assert droops == pytest.approx([80.0, 60.0, 125.0], rel=1e-3)
+    assert after_burst == pytest.approx([125.0], rel=1e-3)

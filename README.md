@@ -22,7 +22,9 @@ configurations, 8 cores, 44.4 minutes). Every converter bench and both sense-rat
 simulate the sense core extracted from its layout (capacitance only); every other block is its
 schematic with estimated wire loads. Each row is the worst value over the corners tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the row names fewer, and "where"
-names the corner and load of that worst value. The controller is co-simulated.
+names the corner and load of that worst value. The controller is co-simulated. The step bench's
+rows come from single runs of its present deck on the same circuit, which adds a step 6 us after
+a 25 mA burst.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -33,7 +35,7 @@ names the corner and load of that worst value. The controller is co-simulated.
 | efficiency_pfm at 1 mA | at least 72% | 84.4% | tt | transistors | met |
 | vout at 1 and 30 mA | 2.94 to 3.06 V | 2.993 to 3.009 V | all corners | transistors | met |
 | ripple at 20 and 30 mA (stretch) | at most 10 mV | 10.3 mV | ss_cold, 30 mA | transistors | missed, stretch |
-| droop, 0.5 to 25 mA | at most 120 mV | 81.4 mV | ff_hot | transistors | met |
+| droop, 0.5 to 25 mA, from PFM and after a burst | at most 120 mV | 126.2 mV | ss_cold, after a burst | transistors | missed, pending |
 | recovery to 1% of the level before the step | at most 10 us | 12.50 us | tt, first step | transistors | missed, pending |
 | startup_time at 5 mA | at most 40 us | 36.9 us | ss_cold | transistors | met |
 | startup_peak | at most 3.3 V | 3.046 V | ff_hot | transistors | met |
@@ -55,9 +57,10 @@ names the corner and load of that worst value. The controller is co-simulated.
 | controller_setup, slow and fast, 5% derate | at least 0 ns | 3.126 ns | slow | routed | met |
 | controller_hold, slow and fast, 5% derate | at least 0 ns | 0.116 ns | fast | routed | met |
 
-Recovery and the controller's density rules are misses measured and analysed in
-`signoff/pending`. The quiescent row is met on the converter, whose co-simulated controller draws
-nothing. A transistor instance of the synthesised controller costs over an hour of CPU, so its own
+Droop, recovery and the controller's density rules are misses measured and analysed in
+`signoff/pending`. Droop is met on the steps from PFM, and the step after a burst stays open
+after three attempts, which `doc/design_notes.rst` gives. The quiescent row is met on the
+converter, whose co-simulated controller draws nothing. A transistor instance of the synthesised controller costs over an hour of CPU, so its own
 power is estimated instead, from the routed netlist's Icarus simulation in PFM idle and the kit's
 typical Liberty: 32.8 uW, or 18.2 uA over VIN, in the same run. That puts the quiescent current
 near 55 uA against 50, which stays open as controller_power.
@@ -66,12 +69,12 @@ The project's own rows (block budgets, review cases and repairs) and their figur
 `build/signoff/acaboost/spec/table.md` after a run. Two of them, in the table above, hold
 start-up to its limits at slow transistors, 85 C and VIN 1.62 V, where MN has the least drive.
 Start-up was also run once at each crossing of tt, ss and ff with -40 and 85 C and VIN 1.62 and
-1.98 V, which `doc/design_notes.rst` gives. Those that miss stand in `signoff/pending`
-with their figures: the step bench's 5 mA segment against its 25 mA segment, one mode change at
-10 mA at ff_hot, the loop's margin at ss_cold, the light-load PWM and PFM levels under mismatch,
-the inductor current after a slow fall of VDDL, MN's on-resistance, the preset loop's ringing and
-the preset's settling, and the zero-current comparator's early trip in a real cycle, found by the
-model's block decks. The misses at the crossings of `make crossings` are listed in
+1.98 V, which `doc/design_notes.rst` gives. Those that miss stand in `signoff/pending` with
+their figures: the droop on a step 6 us after a burst, the step bench's 5 mA segment against its
+25 mA segment, one mode change at 10 mA at ff_hot, the loop's margin at ss_cold, the light-load
+PWM and PFM levels under mismatch, the inductor current after a slow fall of VDDL, MN's
+on-resistance, the preset loop's ringing and the preset's settling, and the zero-current
+comparator's early trip in a real cycle, found by the model's block decks. The misses at the crossings of `make crossings` are listed in
 `doc/crossings.rst` and in `signoff/pending`; the crossings have not been rerun since the
 controller's repair.
 
@@ -136,6 +139,8 @@ The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.6
 at fd531e6. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
 5e-4, which took about a quarter off a converter run, and the step deck adds a 1 pS shunt at
 every node. The run of 205c429 stopped its step bench at tt, so its total lacks most of that run.
+The step deck now runs to 84.2 us for its step after a burst, and single runs of it took 43.7
+CPU-minutes at the three corners.
 
 ## Layout of the repository
 
