@@ -1,7 +1,7 @@
 .. This table is written by scripts/datasheet_table.py from a sign-off run's values.
    Do not edit it by hand.
 
-Every figure is from clean-clone sign-off of fd531e6, with the step bench's rows from single runs of its present deck on the same circuit. Transistors means the converter's benches, with the sense
+Every figure is from clean-clone sign-off of 47007e0. Transistors means the converter's benches, with the sense
 core extracted from its layout and every other block on its schematic with estimated wire
 loads. Minimum and maximum are taken over the corners tt, ss_cold and ff_hot and any
 mismatch samples of the row. A row with no figure was not measured in that run.

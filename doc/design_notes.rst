@@ -615,8 +615,8 @@ Recovery from the skip level
 
 Droop after a burst
    A step that came 6 us after a settled 25 mA burst drooped 126.2 mV at ss_cold, 119.4 mV at tt
-   and 111.6 mV at ff_hot against 120 (single step runs, the step bench's third step, extracted
-   sense core). No step of the bench had followed a burst before. VOUT stood at 3.041 to
+   and 111.6 mV at ff_hot against 120 (the step bench's third step, extracted sense core, in
+   single step runs and again in the clean-clone sign-off of 47007e0). No step of the bench had followed a burst before. VOUT stood at 3.041 to
    3.047 V before the step. A shorter deck with the same sequence at ss_cold, with the
    comparators and the mode saved, showed why. When the load falls, PWM runs on for a few cycles
    with comp still at the 25 mA level, each adding about 10 mV, until the PFM comparator on the

@@ -17,14 +17,13 @@ and operating conditions, the electrical characteristics and the main curves.
 
 ## Results
 
-The figures below come from one `.ci/run` of fd531e6 on a clean clone (`make check`, both
-configurations, 8 cores, 44.4 minutes). Every converter bench and both sense-ratio rows
+The figures below come from one `.ci/run` of 47007e0 on a clean clone (`make check`, both
+configurations, 8 cores, 46.5 minutes). Every converter bench and both sense-ratio rows
 simulate the sense core extracted from its layout (capacitance only); every other block is its
 schematic with estimated wire loads. Each row is the worst value over the corners tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless the row names fewer, and "where"
-names the corner and load of that worst value. The controller is co-simulated. The step bench's
-rows come from single runs of its present deck on the same circuit, which adds a step 6 us after
-a 25 mA burst.
+names the corner and load of that worst value. The controller is co-simulated. The step bench
+ends with a step 6 us after a 25 mA burst.
 
 | Row | Limit | Figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -113,34 +112,33 @@ The whole sign-off must stay within 220 CPU-minutes, which CI's 120 minutes hold
 2 cores. The minutes below are the sum over each bench's runs of the time from a run's deck to its
 last file, taken from the run folders of clean-clone sign-offs, where each ngspice run uses one
 thread and eight ran at a time. The same decks ran about a fifth slower at 5a0f397 than at
-205c429, so the measure moves with the machine's state. At fd531e6 the sign-off took 270
+205c429, so the measure moves with the machine's state. At 47007e0 the sign-off took 286
 CPU-minutes against 220, which is open in `signoff/pending`.
 
-| Bench | Runs at fd531e6 | Minutes at 205c429 | Minutes at 5a0f397 | Minutes at fd531e6 | Longest run at fd531e6 |
-|---|---|---|---|---|---|
-| regulation | 12 | 82.5 | 101.7 | 100.7 | 11.3 |
-| loop | 3 | 31.5 | 39.4 | 42.1 | 14.7 |
-| startup | 4 | 19.9 | 23.6 | 34.5 | 9.0 |
-| step | 3 | stopped at tt | 30.1 | 31.3 | 10.6 |
-| sense, 30 mismatch samples a corner | 93 | 13.4 | 15.7 | 15.8 | 0.3 |
-| model | 3 | 5.8 | 8.1 | 7.8 | 2.9 |
-| error_amp | 3 | 5.9 | 7.0 | 7.2 | 5.4 |
-| vout_mismatch, 30 samples | 30 | 5.3 | 6.8 | 6.7 | 0.3 |
-| zcd, with 30 mismatch samples | 33 | 3.3 | 3.5 | 4.0 | 0.2 |
-| controller_flow | 1 | 2.7 | 3.3 | 3.3 | 3.3 |
-| vin_first | 3 | 2.1 | 2.5 | 2.4 | 0.8 |
-| quiescent | 1 | 1.7 | 2.1 | 2.2 | 2.2 |
-| driver | 3 | 1.6 | 1.7 | 1.7 | 0.6 |
-| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.4 | 2.8 | 0.5 |
-| faults' reruns (model, bias, controller, layout) | | 5.2 | 8.8 | 7.3 | 2.2 |
-| total | | 202 | 257 | 270 | |
+| Bench | Runs at 47007e0 | Minutes at 205c429 | Minutes at 5a0f397 | Minutes at fd531e6 | Minutes at 47007e0 | Longest run at 47007e0 |
+|---|---|---|---|---|---|---|
+| regulation | 12 | 82.5 | 101.7 | 100.7 | 103.4 | 10.8 |
+| loop | 3 | 31.5 | 39.4 | 42.1 | 39.0 | 13.9 |
+| startup | 4 | 19.9 | 23.6 | 34.5 | 30.3 | 8.4 |
+| step | 3 | stopped at tt | 30.1 | 31.3 | 49.0 | 17.4 |
+| sense, 30 mismatch samples a corner | 93 | 13.4 | 15.7 | 15.8 | 17.1 | 0.3 |
+| model | 3 | 5.8 | 8.1 | 7.8 | 8.4 | 3.0 |
+| error_amp | 3 | 5.9 | 7.0 | 7.2 | 7.1 | 5.1 |
+| vout_mismatch, 30 samples | 30 | 5.3 | 6.8 | 6.7 | 6.6 | 0.4 |
+| zcd, with 30 mismatch samples | 33 | 3.3 | 3.5 | 4.0 | 4.7 | 0.2 |
+| controller_flow | 1 | 2.7 | 3.3 | 3.3 | 3.5 | 3.5 |
+| vin_first | 3 | 2.1 | 2.5 | 2.4 | 2.4 | 0.8 |
+| quiescent | 1 | 1.7 | 2.1 | 2.2 | 1.7 | 1.7 |
+| driver | 3 | 1.6 | 1.7 | 1.7 | 1.9 | 0.7 |
+| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.4 | 2.8 | 3.0 | 0.6 |
+| faults' reruns (model, bias, controller, layout) | | 5.2 | 8.8 | 7.3 | 7.4 | 2.2 |
+| total | | 202 | 257 | 270 | 286 | |
 
-The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.62 V, 9.0 minutes
-at fd531e6. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
+The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.62 V, 8.4 minutes
+at 47007e0. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
 5e-4, which took about a quarter off a converter run, and the step deck adds a 1 pS shunt at
 every node. The run of 205c429 stopped its step bench at tt, so its total lacks most of that run.
-The step deck now runs to 84.2 us for its step after a burst, and single runs of it took 43.7
-CPU-minutes at the three corners.
+From 47007e0 the step deck runs to 84.2 us for its step after a burst.
 
 ## Layout of the repository
 
