@@ -615,17 +615,17 @@ Recovery from the skip level
 
 Droop after a burst
    A step that came 6 us after a settled 25 mA burst drooped 126.2 mV at ss_cold, 119.4 mV at tt
-   and 111.6 mV at ff_hot against 120 (the step bench's third step, extracted sense core, in
-   single step runs and again in the clean-clone sign-off of 47007e0). No step of the bench had followed a burst before. VOUT stood at 3.041 to
-   3.047 V before the step. A shorter deck with the same sequence at ss_cold, with the
-   comparators and the mode saved, showed why. When the load falls, PWM runs on for a few cycles
-   with comp still at the 25 mA level, each adding about 10 mV, until the PFM comparator on the
-   fb_skip guard trips. At small overdrive it tripped 0.9 us after VOUT first passed 3.036 V,
-   and one more cycle landed. PFM holds that level, and 0.5 mA drains it at 0.5 mV/us. On the
-   next step PFM carries about 12 mA of inductor current at ss_cold, VOUT falls through 2.95 V
-   at 12 to 13 mV/us, the entry comparator falls about 0.7 us later, and the controller reads it
-   at the next tick. Nothing is delivered from the end of the last PFM pulse to the first PWM
-   pulse's turn-off, and VOUT bottoms at 2.92 V whatever level it started from.
+   and 111.6 mV at ff_hot against 120 (the step bench's third step, extracted sense core, in single
+   step runs and again in the clean-clone sign-off of 47007e0). No step of the bench had followed a
+   burst before. VOUT stood at 3.041 to 3.047 V before the step. A shorter deck with the same
+   sequence at ss_cold, with the comparators and the mode saved, showed why. When the load falls,
+   PWM runs on for a few cycles with comp still at the 25 mA level, each adding about 10 mV, until
+   the PFM comparator on the fb_skip guard trips. At small overdrive it tripped 0.9 us after VOUT
+   first passed 3.036 V, and one more cycle landed. PFM holds that level, and 0.5 mA drains it at
+   0.5 mV/us. On the next step PFM carries about 12 mA of inductor current at ss_cold, VOUT falls
+   through 2.95 V at 12 to 13 mV/us, the entry comparator falls about 0.7 us later, and the
+   controller reads it at the next tick. Nothing is delivered from the end of the last PFM pulse to
+   the first PWM pulse's turn-off, and VOUT bottoms at 2.92 V whatever level it started from.
 
    Three attempts ran, each as one step run a corner on a copy of the design. Entering PWM at the
    first clock that reads the entry comparator low, between ticks, gave 118.05 mV at ss_cold,

@@ -57,24 +57,24 @@ ends with a step 6 us after a 25 mA burst.
 | controller_hold, slow and fast, 5% derate | at least 0 ns | 0.116 ns | fast | routed | met |
 
 Droop, recovery and the controller's density rules are misses measured and analysed in
-`signoff/pending`. Droop is met on the steps from PFM, and the step after a burst stays open
-after three attempts, which `doc/design_notes.rst` gives. The quiescent row is met on the
-converter, whose co-simulated controller draws nothing. A transistor instance of the synthesised controller costs over an hour of CPU, so its own
-power is estimated instead, from the routed netlist's Icarus simulation in PFM idle and the kit's
-typical Liberty: 32.8 uW, or 18.2 uA over VIN, in the same run. That puts the quiescent current
-near 55 uA against 50, which stays open as controller_power.
+`signoff/pending`. Droop is met on the steps from PFM, and the step after a burst stays open after
+three attempts, which `doc/design_notes.rst` gives. The quiescent row is met on the converter,
+whose co-simulated controller draws nothing. A transistor instance of the synthesised controller
+costs over an hour of CPU, so its own power is estimated instead, from the routed netlist's Icarus
+simulation in PFM idle and the kit's typical Liberty: 32.8 uW, or 18.2 uA over VIN, in the same
+run. That puts the quiescent current near 55 uA against 50, which stays open as controller_power.
 
 The project's own rows (block budgets, review cases and repairs) and their figures are in
-`build/signoff/acaboost/spec/table.md` after a run. Two of them, in the table above, hold
-start-up to its limits at slow transistors, 85 C and VIN 1.62 V, where MN has the least drive.
-Start-up was also run once at each crossing of tt, ss and ff with -40 and 85 C and VIN 1.62 and
-1.98 V, which `doc/design_notes.rst` gives. Those that miss stand in `signoff/pending` with
-their figures: the droop on a step 6 us after a burst, the step bench's 5 mA segment against its
-25 mA segment, one mode change at 10 mA at ff_hot, the loop's margin at ss_cold, the light-load
-PWM and PFM levels under mismatch, the inductor current after a slow fall of VDDL, MN's
-on-resistance, the preset loop's ringing and the preset's settling, and the zero-current
-comparator's early trip in a real cycle, found by the model's block decks. The misses at the crossings of `make crossings` are listed in
-`doc/crossings.rst` and in `signoff/pending`; the crossings have not been rerun since the
+`build/signoff/acaboost/spec/table.md` after a run. Two of them, in the table above, hold start-up
+to its limits at slow transistors, 85 C and VIN 1.62 V, where MN has the least drive. Start-up was
+also run once at each crossing of tt, ss and ff with -40 and 85 C and VIN 1.62 and 1.98 V, which
+`doc/design_notes.rst` gives. Those that miss stand in `signoff/pending` with their figures: the
+droop on a step 6 us after a burst, the step bench's 5 mA segment against its 25 mA segment, one
+mode change at 10 mA at ff_hot, the loop's margin at ss_cold, the light-load PWM and PFM levels
+under mismatch, the inductor current after a slow fall of VDDL, MN's on-resistance, the preset
+loop's ringing and the preset's settling, and the zero-current comparator's early trip in a real
+cycle, found by the model's block decks. The misses at the crossings of `make crossings` are listed
+in `doc/crossings.rst` and in `signoff/pending`; the crossings have not been rerun since the
 controller's repair.
 
 The drawn core's own configuration, `signoff/sense_core.toml`, signs off with SIGNOFF PASS: DRC
