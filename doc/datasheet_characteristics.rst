@@ -114,7 +114,7 @@ mismatch samples of the row. A row with no figure was not measured in that run.
      - at most 10
      - transistors
    * - Start-up to 2%
-     - from EN, 5 mA
+     - from EN 2 us after VIN, 5 mA
      - 20.88
      - 27.77
      - 36.91
@@ -122,7 +122,7 @@ mismatch samples of the row. A row with no figure was not measured in that run.
      - at most 40
      - transistors
    * - Start-up peak
-     - from EN, 5 mA
+     - from EN 2 us after VIN, 5 mA
      - 3.018
      - 3.042
      - 3.045
@@ -130,7 +130,7 @@ mismatch samples of the row. A row with no figure was not measured in that run.
      - at most 3.3
      - transistors
    * - Start-up to 2%
-     - from EN, 5 mA, ss, 85 C, VIN 1.62 V
+     - from EN 2 us after VIN, 5 mA, ss, 85 C, VIN 1.62 V
      - 39.42
      -
      - 39.42
@@ -138,7 +138,7 @@ mismatch samples of the row. A row with no figure was not measured in that run.
      - at most 40
      - transistors
    * - Start-up peak
-     - from EN, 5 mA, ss, 85 C, VIN 1.62 V
+     - from EN 2 us after VIN, 5 mA, ss, 85 C, VIN 1.62 V
      - 3.01
      -
      - 3.01

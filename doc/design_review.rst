@@ -581,3 +581,22 @@ Entry review
      - margin
      - None built. Each attempt broke a held row.
      - ``step`` (row droop_after_burst)
+
+Sequence review
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - S1
+     - EN 0.8 us after VIN leaves VOUT lower at EN, and start-up at slow transistors, 85 C and
+       VIN 1.62 V misses 40 us.
+     - margin
+     - The datasheet states the sequence that its start-up figures hold for.
+     - ``startup``, once with the early EN

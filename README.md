@@ -36,10 +36,10 @@ ends with a step 6 us after a 25 mA burst.
 | ripple at 20 and 30 mA (stretch) | at most 10 mV | 10.3 mV | ss_cold, 30 mA | transistors | missed, stretch |
 | droop, 0.5 to 25 mA, from PFM and after a burst | at most 120 mV | 126.2 mV | ss_cold, after a burst | transistors | missed, pending |
 | recovery to 1% of the level before the step | at most 10 us | 12.50 us | tt, first step | transistors | missed, pending |
-| startup_time at 5 mA | at most 40 us | 36.9 us | ss_cold | transistors | met |
-| startup_peak | at most 3.3 V | 3.046 V | ff_hot | transistors | met |
-| startup_time_slow_hot, ss at 85 C and VIN 1.62 V | at most 40 us | 39.4 us | ss, 85 C | transistors | met |
-| startup_peak_slow_hot | at most 3.3 V | 3.011 V | ss, 85 C | transistors | met |
+| startup_time at 5 mA, EN 2 us after VIN | at most 40 us | 36.9 us | ss_cold | transistors | met |
+| startup_peak, EN 2 us after VIN | at most 3.3 V | 3.046 V | ff_hot | transistors | met |
+| startup_time_slow_hot, ss at 85 C and VIN 1.62 V, EN 2 us after VIN | at most 40 us | 39.4 us | ss, 85 C | transistors | met |
+| startup_peak_slow_hot, EN 2 us after VIN | at most 3.3 V | 3.011 V | ss, 85 C | transistors | met |
 | quiescent, VOUT held at 3.03 V | at most 50 uA | 37.2 uA without the controller | tt | transistors | met without the controller's own power, pending |
 | sense_ratio at 100 mA | at most 10% | 2.2% | ss_cold | extracted | met |
 | sense_ratio_mismatch, 30 samples a corner | at most 10% | 7.1% | ff_hot | extracted | met |
