@@ -138,11 +138,12 @@ although the inductor current rises above the 250 mA limit while VOUT is still b
 synchronous phase at the current limit follows up to 2.95 V, and then PWM from the preset. A
 restart with VOUT above 2.3 V skips the diode phase.
 
-The start-up figures are for VIN rising in 4 us with VDDL present and EN 2 us after VIN has
-reached its level. The diode phase starts from the VOUT that the load leaves when EN rises, so an
-earlier EN starts it lower. In one transistor run of the start-up bench with VIN and VDDL rising
-in 200 ns and EN 0.8 us after VIN, start-up at slow transistors, 85 C and VIN 1.62 V took 40.4 us,
-over its 40 us limit.
+The start-up figures are for VIN rising in 4 us with VDDL present and EN 2 us after VIN has reached
+its level. VOUT climbs slowly while EN is low, so an earlier EN starts the diode phase from a lower
+VOUT. One transistor run of the start-up bench on a copy, outside the sign-off, raised VIN and VDDL
+in 200 ns and EN 0.8 us after VIN, at slow transistors, 85 C and VIN 1.62 V. VOUT was 0.05 V at EN
+against 0.29 V with the bench's own sequence in the clean-clone sign-off of 7ee4967, and start-up
+took 40.4 us, over its 40 us limit.
 
 Electrical characteristics
 --------------------------

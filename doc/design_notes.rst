@@ -521,6 +521,13 @@ Start-up stalled at slow transistors and 85 C
    margin fell from 43.7 to 40.3 degrees at ss_cold and from 56.0 to 48.7 at ff_hot, and the
    step bench's segment shift rose from 30.0 to 33.4 mV at tt. Neither has been analysed.
 
+Start-up with an early EN
+   VOUT climbs slowly while EN is low, so an earlier EN starts the diode phase from a lower VOUT.
+   With EN 0.8 us after VIN the slow corner at 85 C and 1.62 V reached 2.3 V about 1 us later and
+   missed its row, in one run on a copy whose figures the datasheet's Operating conditions give.
+   The start-up bench keeps EN 2 us after VIN, and the datasheet states that sequence. No circuit
+   change was made.
+
 Slow tail of the voltage loop
    The integrator zero sat near 8 kHz under the crossover, and VOUT's mean drifted 10 mV across
    the regulation window at tt. The loop bench at tt then gave more than 100 kHz of crossover

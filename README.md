@@ -112,30 +112,30 @@ The whole sign-off must stay within 220 CPU-minutes, which CI's 120 minutes hold
 2 cores. The minutes below are the sum over each bench's runs of the time from a run's deck to its
 last file, taken from the run folders of clean-clone sign-offs, where each ngspice run uses one
 thread and eight ran at a time. The same decks ran about a fifth slower at 5a0f397 than at
-205c429, so the measure moves with the machine's state. At 47007e0 the sign-off took 286
+205c429, so the measure moves with the machine's state. At 7ee4967 the sign-off took 286
 CPU-minutes against 220, which is open in `signoff/pending`.
 
-| Bench | Runs at 47007e0 | Minutes at 205c429 | Minutes at 5a0f397 | Minutes at fd531e6 | Minutes at 47007e0 | Longest run at 47007e0 |
+| Bench | Runs at 7ee4967 | Minutes at 205c429 | Minutes at 5a0f397 | Minutes at fd531e6 | Minutes at 7ee4967 | Longest run at 7ee4967 |
 |---|---|---|---|---|---|---|
-| regulation | 12 | 82.5 | 101.7 | 100.7 | 103.4 | 10.8 |
-| loop | 3 | 31.5 | 39.4 | 42.1 | 39.0 | 13.9 |
-| startup | 4 | 19.9 | 23.6 | 34.5 | 30.3 | 8.4 |
-| step | 3 | stopped at tt | 30.1 | 31.3 | 49.0 | 17.4 |
-| sense, 30 mismatch samples a corner | 93 | 13.4 | 15.7 | 15.8 | 17.1 | 0.3 |
-| model | 3 | 5.8 | 8.1 | 7.8 | 8.4 | 3.0 |
-| error_amp | 3 | 5.9 | 7.0 | 7.2 | 7.1 | 5.1 |
-| vout_mismatch, 30 samples | 30 | 5.3 | 6.8 | 6.7 | 6.6 | 0.4 |
-| zcd, with 30 mismatch samples | 33 | 3.3 | 3.5 | 4.0 | 4.7 | 0.2 |
-| controller_flow | 1 | 2.7 | 3.3 | 3.3 | 3.5 | 3.5 |
-| vin_first | 3 | 2.1 | 2.5 | 2.4 | 2.4 | 0.8 |
-| quiescent | 1 | 1.7 | 2.1 | 2.2 | 1.7 | 1.7 |
-| driver | 3 | 1.6 | 1.7 | 1.7 | 1.9 | 0.7 |
-| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.4 | 2.8 | 3.0 | 0.6 |
-| faults' reruns (model, bias, controller, layout) | | 5.2 | 8.8 | 7.3 | 7.4 | 2.2 |
+| regulation | 12 | 82.5 | 101.7 | 100.7 | 104.2 | 11.5 |
+| loop | 3 | 31.5 | 39.4 | 42.1 | 37.9 | 13.8 |
+| startup | 4 | 19.9 | 23.6 | 34.5 | 31.8 | 8.5 |
+| step | 3 | stopped at tt | 30.1 | 31.3 | 50.0 | 17.3 |
+| sense, 30 mismatch samples a corner | 93 | 13.4 | 15.7 | 15.8 | 15.3 | 0.3 |
+| model | 3 | 5.8 | 8.1 | 7.8 | 7.6 | 2.7 |
+| error_amp | 3 | 5.9 | 7.0 | 7.2 | 6.9 | 5.3 |
+| vout_mismatch, 30 samples | 30 | 5.3 | 6.8 | 6.7 | 6.7 | 0.4 |
+| zcd, with 30 mismatch samples | 33 | 3.3 | 3.5 | 4.0 | 4.0 | 0.2 |
+| controller_flow | 1 | 2.7 | 3.3 | 3.3 | 3.7 | 3.7 |
+| vin_first | 3 | 2.1 | 2.5 | 2.4 | 2.6 | 0.9 |
+| quiescent | 1 | 1.7 | 2.1 | 2.2 | 2.1 | 2.1 |
+| driver | 3 | 1.6 | 1.7 | 1.7 | 1.8 | 0.7 |
+| the other block benches and the controller bench | 3 or 1 each | 2.2 | 2.4 | 2.8 | 3.3 | 0.4 |
+| faults' reruns (model, bias, controller, layout) | | 5.2 | 8.8 | 7.3 | 8.1 | 2.7 |
 | total | | 202 | 257 | 270 | 286 | |
 
-The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.62 V, 8.4 minutes
-at 47007e0. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
+The start-up bench's fourth run is the row at slow transistors, 85 C and VIN 1.62 V, 8.5 minutes
+at 7ee4967. The converter decks take ngspice's default reltol of 1e-3 over the configuration's
 5e-4, which took about a quarter off a converter run, and the step deck adds a 1 pS shunt at
 every node. The run of 205c429 stopped its step bench at tt, so its total lacks most of that run.
 From 47007e0 the step deck runs to 84.2 us for its step after a burst.
